@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+requirements and the plan alone. Each finding below was shown with a failing case, and the plan was
+changed before any circuit was drawn. A second reading of the plan and the specification added the
+four cases at the end of the table. The last column names the run or printed figure that now covers
+each case. A row whose bench is listed in signoff/pending is not yet covered at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The DAC units left the first summing node at 4 ns while the input charge injected at 0.5 ns
+       was still settling. They carried away 14% of it, so +0.5 FS read 172 mV instead of 200 mV
+       (49 mV wrong at the slow speed).
+     - serious
+     - Every branch leaves its summing node at the clock rise and every branch injects at 9 ns.
+       No capacitor leaves a summing node while an injection settles.
+     - dc rows at every corner; ``near_plate_violations`` of the clkgen testbench
+   * - 2
+     - OTA2 at 40 MHz with feedback factor 0.15 has a 27 ns time constant. The second integrator
+       transferred 77 to 84% of its charge and the ideal loop fell from 75 to 66.5 dB.
+     - serious
+     - OTA2 needs at least 180 MHz at the slow corner into 0.25 pF. The model takes the second
+       integrator's own feedback factor.
+     - int2_loop rows; model rows (listed in signoff/pending until the model exists)
+   * - 3
+     - The P1 branch of the second integrator injected part of its charge at 0.5 ns and the rest at
+       9 ns, so OTA2 had to swing 0.84 V differential in between.
+     - serious
+     - All branches of both integrators inject together at 9 ns, so each output moves only by the
+       net step of the period.
+     - sine_tt; ``v1_swing_v`` and ``v2_swing_v`` printed by the sine and dc testbenches
+   * - 4
+     - Single P1 and X banks in the second integrator had to inject V1(k) and track V1(k+1) at the
+       same time.
+     - serious
+     - Ping-pong banks A and B for the P1 and X branches, as for the first integrator's input.
+       The tracking bank is part of OTA1's load.
+     - int1_loop load; sine_tt
+   * - 5
+     - The first integrator's input and DAC branches injected with the same sign, so +0.5 FS ran V1
+       to the rail in five clocks.
+     - serious
+     - The DAC charges to +Ye and injects -Yo. The branch table gives every level and sign.
+     - dc_fast at -0.5, 0 and +0.5 FS
+   * - 6
+     - DAC near plates charged at VCM pulled the summing nodes to 0.59 V, which starves a PMOS pair
+       at the slow corner.
+     - serious
+     - Every near plate charges at VCMI (about 0.3 V) through NMOS switches. Reset puts the outputs
+       at VCM and the summing nodes at VCMI.
+     - ``tail_vsd_v`` printed by int1_loop and int2_loop at the slow corner; dc_slow
+   * - 7
+     - The logic had no PD input and no reset. Pointers stayed unknown, the wake counter never
+       re-armed, and 16 clocks ended before the bias had settled.
+     - serious
+     - PD resets the pointers, DOUT and the wake counter asynchronously and is released
+       synchronously. RST_INT holds for 24 clocks after release.
+     - logic_reset; logic_bench with two power-down cycles; wake with two power-down cycles
+   * - 8
+     - The sign-off run did not fit the CI time on two cores.
+     - serious
+     - At most 1000 MOSFETs, dc starts from reset with 16 settling clocks, sine has its minutes
+       set, faults aim at short testbenches, and the cost per clock is recorded.
+     - the per-clock cost in the README; CI wall time
+   * - 9
+     - The power-down budget left out the logic and the clock receiver, 4.6 uA against 5 uA.
+     - serious
+     - The clock is gated at the receiver input. The logic leakage stays an estimate until the pd
+       testbench holds the synthesised netlist.
+     - powerdown_current; the synthesised netlist in the pd testbench is listed in signoff/pending
+   * - 10
+     - Read in order, the P2 update used the new P1, which overloads the loop.
+     - minor
+     - Every right-hand side uses the states at the start of the period.
+     - the ideal loop test against the published figures
+   * - 11
+     - A passive residue attenuates P1 - Ye, so unscaled quant2 thresholds cost about 7 dB.
+     - minor
+     - Top-plate sampling on 14 units a side, and quant2 taps set for the measured attenuation.
+     - ``residue_errors`` of the quantiser testbench; sine_tt
+   * - 12
+     - The odd unit controls could change while the DAC still injected.
+     - minor
+     - Injection ends at the clock rise, and the odd controls hold until DSEL falls after that.
+     - logic_bench; cosim testbench
+   * - 13
+     - In power-down the OTAs pull their outputs to VSS while RST_INT would tie the same outputs to
+       VCM, drawing about 1.2 mA from VCM.
+     - serious
+     - RST_INT is low while PD is high and high only for the 24 clocks after release. The pd and
+       wake testbenches take RST_INT from the logic.
+     - powerdown_current; logic_bench
+   * - 14
+     - A modulator that never wakes gives equal means in both wake windows and passes the wake row.
+     - serious
+     - The wake testbench converts +0.5 FS and also prints the distance of the settled mean from
+       the input, after both power-down cycles.
+     - ``wake.settled_error_mv`` (a row of the project configuration)
+   * - 15
+     - The DAC unit controls could rotate before the DAC near plates leave the summing node, which
+       ngspice hides behind its bridge delays.
+     - serious
+     - The controls change only when DSEL falls, which clkgen places after the near plates have
+       opened, and the pointers are clocked by the strobes STE and STO, never by CLK.
+     - near_plate_violations of the clkgen testbench; cosim testbench. The fast-corner run with
+       minimum bridge delays is listed in signoff/pending.
+   * - 16
+     - With PD low at power-up the logic is never reset.
+     - serious
+     - PD must be high until VDD and CLK are valid. The port table and the datasheet say so.
+     - logic_reset

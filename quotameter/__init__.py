@@ -1,0 +1,1 @@
+"""quotameter measurement and model code."""

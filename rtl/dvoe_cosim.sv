@@ -1,0 +1,23 @@
+// DVOE logic for ngspice d_cosim
+`timescale 1ns/1ps
+
+// Keep exactly one input and one output vector, because d_cosim maps ports by position.
+module dvoe_cosim (
+    input  logic [18:0] din,
+    output logic [10:0] dout
+);
+
+    dvoe_logic logic_core (
+        .CLK     (din[0]),
+        .PD      (din[1]),
+        .STE     (din[2]),
+        .STO     (din[3]),
+        .DSEL    (din[4]),
+        .E       (din[11:5]),
+        .O       (din[18:12]),
+        .U       (dout[6:0]),
+        .DOUT    (dout[9:7]),
+        .RST_INT (dout[10])
+    );
+
+endmodule

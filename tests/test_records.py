@@ -1,0 +1,89 @@
+"""Tests of code records read from waveforms."""
+
+import numpy as np
+import pytest
+
+from quotameter import records
+from quotameter.spectrum import RecordError
+
+PERIOD = 50e-9
+VDD = 1.2
+
+
+def dout_waveform(codes, period=PERIOD, first_rise=100e-9, delay=1e-9, step=0.25e-9):
+    """Bits of DOUT as a bench writes them: each code after its clock edge plus a delay."""
+    half = period / 2
+    changes = first_rise + half + half * np.arange(len(codes)) + delay
+    end = changes[-1] + period
+    time = np.arange(0.0, end, step)
+    index = np.searchsorted(changes, time, side="right") - 1
+    counts = np.where(index >= 0, np.take(codes, np.clip(index, 0, None)), 0)
+    bits = [VDD * ((counts >> bit) & 1) for bit in range(3)]
+    return time, bits
+
+
+def test_codes_read_back_in_order():
+    counts = np.array([0, 7, 3, 4, 1, 6, 2, 5])
+    time, bits = dout_waveform(counts)
+    codes = records.dout_codes(time, bits, PERIOD, 100e-9, len(counts), VDD)
+    assert np.allclose(codes, (2 * counts - 7) / 7)
+
+
+def test_swapped_clock_edge_reads_other_codes():
+    counts = np.array([0, 7, 3, 4, 1, 6, 2, 5])
+    time, bits = dout_waveform(counts)
+    shifted = records.dout_codes(time, bits, PERIOD, 100e-9 + PERIOD / 2, len(counts) - 1, VDD)
+    assert not np.allclose(shifted, (2 * counts[:-1] - 7) / 7)
+    assert np.allclose(shifted, (2 * counts[1:] - 7) / 7)
+
+
+def test_inverted_bits_read_inverted_codes():
+    counts = np.array([1, 2, 3, 4])
+    time, bits = dout_waveform(counts)
+    inverted = [VDD - bit for bit in bits]
+    codes = records.dout_codes(time, inverted, PERIOD, 100e-9, len(counts), VDD)
+    assert np.allclose(codes, -(2 * counts - 7) / 7)
+
+
+def test_truncated_waveform_fails():
+    counts = np.arange(8) % 8
+    time, bits = dout_waveform(counts)
+    keep = time < time[-1] / 2
+    with pytest.raises(RecordError, match="truncated"):
+        records.dout_codes(time[keep], [bit[keep] for bit in bits], PERIOD, 100e-9, len(counts), VDD)
+
+
+def test_midlevel_bit_fails():
+    counts = np.array([1, 2, 3, 4])
+    time, bits = dout_waveform(counts)
+    bits[1] = np.full_like(bits[1], 0.5 * VDD)
+    with pytest.raises(RecordError, match="undecided"):
+        records.dout_codes(time, bits, PERIOD, 100e-9, len(counts), VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text("time v(dout0)\n0 0\n1e-9 zz\n")
+    with pytest.raises(RecordError, match="unparsed"):
+        records.read_wrdata(path, ["v(dout0)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text("time v(dout0)\n0 0\n1e-9 1.2\n")
+    with pytest.raises(RecordError, match="no column"):
+        records.read_wrdata(path, ["v(dout1)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="cannot read"):
+        records.read_wrdata(tmp_path / "absent.txt", ["v(dout0)"])
+
+
+@pytest.mark.parametrize("order", [(0.12, 0.05), (0.05, 0.12)])
+def test_peak_swing_takes_larger_side_in_either_order(order):
+    time = np.linspace(0, 1e-6, 101)
+    positive = 0.6 + order[0] * np.sin(2 * np.pi * 3e6 * time)
+    negative = 0.6 - order[1] * np.sin(2 * np.pi * 3e6 * time)
+    swing = records.peak_swing(time, positive, negative, 0.6)
+    assert swing == pytest.approx(max(order), rel=0.02)
