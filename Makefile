@@ -33,3 +33,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: build
 
 clean:
 	rm -rf build
+
+# the whole 1024-code sine record at tt, outside CI (about 95 minutes of one thread)
+sine-record: build
+	signoff sim signoff/sine_record.toml sine --corner tt

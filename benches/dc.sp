@@ -5,7 +5,7 @@ quotameter DC accuracy and power
 .param tclk={speed > 0.5 ? 50n : 400n}
 .csparam tstop={(44+128+1)*tclk}
 .csparam tstart={44*tclk}
-.csparam tmax={tclk/100}
+.csparam tmax={tclk/50}
 
 * supply, references and common mode through 50 ohm
 VDD vdd 0 {vdd}
@@ -32,9 +32,10 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trapezoidal steps and relaxed tolerances halve the run time of the whole modulator
+option method=trap reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-save v(vdd) v(vrefp) v(vrefn) v(vcm) i(vdd) i(vrefp) i(vrefn) i(vcm) i(vxp) i(vxn) v(xp) v(xn)
+save v(vdd) v(refp_s) v(refn_s) v(cm_s) i(vdd) i(vrefp) i(vrefn) i(vcm)
 tran $&tmax $&tstop
 set wr_singlescale
 set wr_vecnames

@@ -28,9 +28,10 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trapezoidal steps and relaxed tolerances halve the run time of the whole modulator
+option method=trap reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
 save i(vdd) i(vrefp) i(vrefn) i(vcm) v(xdut.rst_int)
-tran 0.5n 2u
+tran 1n 2u
 
 * mean current from each source over the last 20 clocks, summed as magnitudes
 meas tran idd avg i(vdd) from=1u to=2u

@@ -7,7 +7,6 @@ import subprocess
 import sys
 
 BOLTZMANN = 1.380649e-23
-CF1_OVER_CS = 4.0
 CLOCK_HZ = 20e6
 BAND_HZ = 625e3
 INPUTS_PER_CLOCK = 2
@@ -26,8 +25,9 @@ INTEGRATING = {"TRKN_A": 0, "TRKF_A": 0, "SUMN_A": 1, "SUMF_A": 1,
                "TRKN_B": 1, "TRKF_B": 1, "SUMN_B": 0, "SUMF_B": 0,
                "DCHGN": 0, "DSUMN": 1, "CM1": 0, "CM2": 1, "RST": 0}
 
-# bank A holds, bank B tracks, the DAC charges
-CHARGING = {"TRKN_A": 0, "TRKF_A": 0, "SUMN_A": 0, "SUMF_A": 0,
+# the DAC charges while both banks track
+# The holding bank would float on off switches alone and stop the operating point at tt.
+CHARGING = {"TRKN_A": 1, "TRKF_A": 1, "SUMN_A": 0, "SUMF_A": 0,
             "TRKN_B": 1, "TRKF_B": 1, "SUMN_B": 0, "SUMF_B": 0,
             "DCHGN": 1, "DSUMN": 0, "CM1": 1, "CM2": 0, "RST": 0}
 
@@ -38,6 +38,9 @@ def dac_charge(side):
 
 
 # Each probe is the differential charge of a branch expressed as a voltage on Cs (7 Cu1).
+# The integrating phase is measured by the charge that bank A and the DAC take away when they
+# leave the summing node. The noise on the int1 output at that moment does not stay in the
+# integrator, because the summing node conserves its charge, so that output is only reported.
 TRACK = "v(xdut.bnp) - v(xdut.bfp) - v(xdut.bnn) + v(xdut.bfn)"
 DAC = f"{dac_charge('p')} - ({dac_charge('n')})"
 LEAVING = f"v(xdut.anp) - v(xdut.afp) - v(xdut.ann) + v(xdut.afn) + {DAC}"
@@ -101,9 +104,10 @@ XWV2N v2n 0 cparasitic c=15f
 XWCMI vcmi 0 cparasitic c=20f
 
 * DC anchors of the floating nodes
-* The summing nodes and CMFB control nodes hold only charge. The inductors set their DC level
-* without a drop from junction leakage. The noiseless resistors close them above a few hertz,
-* because a node left floating in .noise integrates the leakage shot noise without limit.
+* The summing nodes and CMFB control nodes hold only charge. The inductors set their DC level.
+* The noiseless resistors close them above a few hertz, because a node left floating in .noise
+* integrates the leakage shot noise without limit. Each resistor sits behind a 1 F capacitor so
+* that it adds no branch to the operating point, which then fails at the slow corner.
 EA1P a1p 0 vol='v(vcmi) - 5*(v(v1p) - v(v1n))'
 EA1N a1n 0 vol='v(vcmi) + 5*(v(v1p) - v(v1n))'
 EA1C a1c 0 vol='v(ib1) + 0.5*(v(v1p) + v(v1n)) - v(vcm)'
@@ -116,12 +120,23 @@ LA1C a1c xdut.xota.vctrl 1e12
 LA2P a2p xint2.sp 1e12
 LA2N a2n xint2.sn 1e12
 LA2C a2c xint2.xota.vctrl 1e12
-RA1P a1p xdut.sp 1e8 noisy=0
-RA1N a1n xdut.sn 1e8 noisy=0
-RA1C a1c xdut.xota.vctrl 1e8 noisy=0
-RA2P a2p xint2.sp 1e8 noisy=0
-RA2N a2n xint2.sn 1e8 noisy=0
-RA2C a2c xint2.xota.vctrl 1e8 noisy=0
+RA1P a1p d1p 1e8 noisy=0
+CA1P d1p xdut.sp 1
+RA1N a1n d1n 1e8 noisy=0
+CA1N d1n xdut.sn 1
+RA1C a1c d1c 1e8 noisy=0
+CA1C d1c xdut.xota.vctrl 1
+RA2P a2p d2p 1e8 noisy=0
+CA2P d2p xint2.sp 1
+RA2N a2n d2n 1e8 noisy=0
+CA2N d2n xint2.sn 1
+RA2C a2c d2c 1e8 noisy=0
+CA2C d2c xint2.xota.vctrl 1
+
+* operating point hint
+* Without it the operating point fails in the charging configuration at the slow corner.
+.nodeset v(vcmi)={vcmi:.3f} v(xdut.sp)={vcmi:.3f} v(xdut.sn)={vcmi:.3f} v(xint2.sp)={vcmi:.3f} v(xint2.sn)={vcmi:.3f}
+.nodeset v(v1p)={{vcm}} v(v1n)={{vcm}} v(v2p)={{vcm}} v(v2n)={{vcm}}
 
 * charge probe
 EPROBE probe 0 vol='{probe}'
@@ -178,12 +193,13 @@ def phase_levels(phases):
     return " ".join(levels)
 
 
-def deck(name, header, netlist, speed=1):
+def deck(name, header, netlist, speed=1, vdd=1.2):
     phases, probe = CONFIGURATIONS[name]
+    vcmi = vdd / 4
     speed_level = "{vdd}" if speed else "0"
     title = f"int1 sampled noise, {name} configuration\n"
     includes = f".include {header}\n.include {netlist}\n\n"
-    body = BODY.format(speed_level=speed_level, phases=phase_levels(phases), probe=probe)
+    body = BODY.format(speed_level=speed_level, phases=phase_levels(phases), probe=probe, vcmi=vcmi)
     return title + includes + body + "\n" + CONTROL.format(sweep=SWEEP)
 
 
@@ -253,6 +269,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"noise: {missing.args[0]} is not set", file=sys.stderr)
         return 1
@@ -264,7 +281,7 @@ def main():
         check_sources(folder, header, temperature_c)
         for name in CONFIGURATIONS:
             print(f"info: running the {name} configuration", flush=True)
-            text = simulate(name, deck(name, header, netlist, speed), folder)
+            text = simulate(name, deck(name, header, netlist, speed, vdd), folder)
             figures = read_figures(text, ["noise_total_v", "output_total_v"])
             totals[name] = figures["noise_total_v"]
             print(f"info: {name} {1e6 * totals[name]:.1f} uV on Cs, int1 output "

@@ -99,7 +99,9 @@ module dvoe_logic (
     end
 
     // Select the unit controls
-    assign U = DSEL ? ~rotated(odd_count, odd_pointer) : rotated(even_count, even_pointer);
+    // The odd pattern stays on the DAC from injection until STE brings the new even code, so the
+    // far plates move once while the near plates sit at VCMI instead of twice.
+    assign U = (STE && !DSEL) ? rotated(even_count, even_pointer) : ~rotated(odd_count, odd_pointer);
 
     // Send codes on both clock edges
     // The two registers are combined by XOR so that DOUT never passes through a clock mux.

@@ -80,7 +80,7 @@ module logic_tb;
     task automatic check_outputs(input string where);
         logic [7:1] expected_units;
         logic       expected_reset;
-        expected_units = DSEL ? ~odd_units : even_units;
+        expected_units = (STE && !DSEL) ? even_units : ~odd_units;
         expected_reset = !PD && rises_since_release >= 2 && rises_since_release <= 25;
         checks++;
         if (U !== expected_units || DOUT !== 3'(expected_dout) || RST_INT !== expected_reset) begin
