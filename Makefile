@@ -36,4 +36,4 @@ clean:
 
 # the whole 1024-code sine record at tt, outside CI (about 95 minutes of one thread)
 sine-record: build
-	signoff sim signoff/sine_record.toml sine --corner tt
+	signoff sim records/sine_record.toml sine --corner tt
