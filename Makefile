@@ -2,7 +2,7 @@
 
 CONFIG := signoff/quotameter.toml
 CORNER ?= tt
-BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant logic
+BENCHES := sine dc wake wake2 pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
 .PHONY: all build test signoff pending clean $(addprefix sim-,$(BENCHES))
 

@@ -1,7 +1,7 @@
-quotameter wake-up from power-down, two cycles
+quotameter wake-up from power-down
 .include $ROOT/cells/quotameter.spice
 
-* power-down until clock 4, again from clock 176 to clock 200; +0.5 FS input
+* power-down until clock 4, then 336 codes at +0.5 FS
 .param tclk=50n
 .param vin_fs=0.5
 
@@ -21,8 +21,7 @@ VXN xn_s 0 {vcm - 0.2*vin_fs}
 RXN xn_s xn 50
 VCLK clk_s 0 PULSE(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 RCLK clk_s clk 50
-VPD pd_s 0 PWL(0 {vdd} {4*tclk} {vdd} {4*tclk+100p} 0 {176*tclk} 0 {176*tclk+100p} {vdd}
-+ {200*tclk} {vdd} {200*tclk+100p} 0)
+VPD pd_s 0 PWL(0 {vdd} {4*tclk} {vdd} {4*tclk+100p} 0)
 RPD pd_s pd 50
 VSPEED speed_s 0 {vdd}
 RSPEED speed_s speed 50
@@ -34,17 +33,15 @@ set num_threads=1
 * trapezoidal steps and relaxed tolerances halve the run time of the whole modulator
 option method=trap reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 1n 18.45u
+tran 1n 8.65u
 set wr_singlescale
 set wr_vecnames
 wrdata dout.txt v(dout0) v(dout1) v(dout2)
 
-* integrator states just before each release, near a rail
+* integrator states just before the release, near a rail
 meas tran v1p_pd find v(xdut.v1p) at=195n
 meas tran v2p_pd find v(xdut.v2p) at=195n
-meas tran v1p_pd2 find v(xdut.v1p) at=9.995u
-meas tran v2p_pd2 find v(xdut.v2p) at=9.995u
-echo "v1p_powerdown_v = $&v1p_pd2"
-echo "v2p_powerdown_v = $&v2p_pd2"
+echo "v1p_powerdown_v = $&v1p_pd"
+echo "v2p_powerdown_v = $&v2p_pd"
 .endc
 .end

@@ -5,6 +5,7 @@ Run after a deck, in the project root, with SIGNOFF_DIR naming the run folder:
     python3 -m quotameter.post sine
     python3 -m quotameter.post dc
     python3 -m quotameter.post wake
+    python3 -m quotameter.post wake2
 """
 
 import argparse
@@ -27,7 +28,7 @@ SINE_CODES = 1024
 SINE_TONE_BIN = 13
 DC_FIRST_CLOCK = 44
 DC_CODES = 256
-WAKE_RELEASES = (4, 200)
+WAKE_RELEASE = {"wake": 4, "wake2": 50}
 WAKE_WINDOW = (80, 208, 336)
 
 
@@ -63,31 +64,28 @@ def dc_figures(vdd):
             "transistor_error_mv": abs(mean_mv - 1000 * FULL_SCALE_V * vin_fs)}
 
 
-def wake_figures(vdd):
+def wake_figures(vdd, release):
     vin_fs = float(environment("VIN_FS", "0.5"))
     first, middle, last = WAKE_WINDOW
-    figures = {}
-    errors, settled = [], []
-    for cycle, release in enumerate(WAKE_RELEASES, start=1):
-        codes = read_codes(release, last, FAST_PERIOD, vdd)
-        early = spectrum.code_mean_mv(codes[first:middle], FULL_SCALE_V)
-        late = spectrum.code_mean_mv(codes[middle:last], FULL_SCALE_V)
-        figures[f"cycle{cycle}_early_mv"] = early
-        figures[f"cycle{cycle}_late_mv"] = late
-        errors.append(abs(early - late))
-        settled.append(abs(late - 1000 * FULL_SCALE_V * vin_fs))
-    figures["transistor_error_mv"] = max(errors)
-    figures["settled_error_mv"] = max(settled)
-    return figures
+    codes = read_codes(release, last, FAST_PERIOD, vdd)
+    early = spectrum.code_mean_mv(codes[first:middle], FULL_SCALE_V)
+    late = spectrum.code_mean_mv(codes[middle:last], FULL_SCALE_V)
+    return {"early_mean_mv": early,
+            "late_mean_mv": late,
+            "transistor_error_mv": abs(early - late),
+            "settled_error_mv": abs(late - 1000 * FULL_SCALE_V * vin_fs)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["sine", "dc", "wake"])
+    parser.add_argument("record", choices=["sine", "dc", "wake", "wake2"])
     args = parser.parse_args(argv)
     try:
         vdd = float(environment("VDD"))
-        figures = {"sine": sine_figures, "dc": dc_figures, "wake": wake_figures}[args.record](vdd)
+        if args.record in WAKE_RELEASE:
+            figures = wake_figures(vdd, WAKE_RELEASE[args.record])
+        else:
+            figures = {"sine": sine_figures, "dc": dc_figures}[args.record](vdd)
     except RecordError as error:
         print(f"post {args.record}: {error}", file=sys.stderr)
         return 1

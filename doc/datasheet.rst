@@ -1,0 +1,90 @@
+quotameter datasheet
+====================
+
+quotameter is a second-order switched-capacitor delta-sigma modulator on SG13G2 at 1.2 V with
+digital virtual oversampling enhancement. Its first flash quantiser (quant1) gives the even code
+from the second integrator, and its second flash quantiser (quant2) predicts the odd code from the
+first integrator's output minus a DAC term built from the even code. Codes leave on both clock
+edges, at twice the clock rate. Both integrators use a fully differential folded-cascode OTA with
+switched-capacitor common-mode feedback, the comparators are StrongARM latches on an rppd ladder,
+and a self-starting bias cell sets every current.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - XP, XN
+     - analog in
+     - differential input, full scale ±0.4 V differential around VCM
+   * - VREFP, VREFN
+     - analog in
+     - 0.8 V and 0.4 V references, through 50 ohm
+   * - VCM
+     - analog in
+     - 0.6 V common mode, through 50 ohm
+   * - CLK
+     - digital in
+     - 20 MHz (fast) or 2.5 MHz (slow), 50% duty cycle
+   * - SPEED
+     - digital in
+     - 1 selects the fast speed, 0 the slow speed with a quarter of the bias current
+   * - PD
+     - digital in
+     - power-down, active high; must be high until VDD and CLK are valid, because the logic has no
+       power-on reset
+   * - DOUT[2:0]
+     - digital out
+     - count of ones of the code (0 to 7, Y = (2 DOUT - 7)/7 of full scale); the even code changes
+       after the falling CLK edge and the odd code after the rising edge
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Speed
+     - SPEED
+     - Clock
+     - Band
+     - Code rate
+   * - fast
+     - 1
+     - 20 MHz
+     - 625 kHz
+     - 40 MS/s
+   * - slow
+     - 0
+     - 2.5 MHz
+     - 78.1 kHz
+     - 5 MS/s
+
+Within each clock period every branch leaves its summing node at the rising edge, quant1 decides on
+the second integrator, quant2 decides on the residue at about 4.5 ns, and every branch injects at
+about 9 ns. The integrators then settle until the next rising edge. The slow speed keeps the same
+absolute delays.
+
+Power-down and wake-up
+----------------------
+
+While PD is high the bias cell, the ladder and the OTAs are off, the clock is gated at its
+receiver, and the OTA outputs are pulled to VSS, so both integrators sit near a rail. The logic
+keeps its integrator reset (RST_INT) low during power-down, because the reset switches would
+otherwise tie the pulled-down outputs to VCM.
+
+After PD falls, the bias cell starts within 1 µs, and RST_INT is asserted for 24 clock periods
+(1.2 µs at the fast speed) after a two-period synchroniser. The integrators are then released from
+VCM and VCMI. Codes from 2 µs after release (code 80 onwards at the fast speed) are valid.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
