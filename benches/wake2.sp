@@ -31,8 +31,9 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 .control
 set num_threads=1
-* trapezoidal steps and relaxed tolerances halve the run time of the whole modulator
-option method=trap reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
+* Use damped trapezoidal steps and relaxed tolerances, which halve the run time. Plain trap
+* (xmu 0.5) stopped with 'timestep too small' after 45 clocks, so xmu is 0.3.
+option method=trap xmu=0.3 reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 10.95u
 set wr_singlescale

@@ -70,7 +70,9 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
      - serious
      - At most 1000 MOSFETs, dc starts from reset with 16 settling clocks, sine has its minutes
        set, faults aim at short testbenches, and the cost per clock is recorded.
-     - the per-clock cost in the README; CI wall time
+     - the per-clock cost in the README; CI wall time. The first whole-circuit runs cost about
+       10 s of one thread per clock, so the 1024-code sine record does not fit CI and is listed in
+       signoff/pending
    * - 9
      - The power-down budget left out the logic and the clock receiver, 4.6 uA against 5 uA.
      - serious
@@ -102,9 +104,10 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
    * - 14
      - A modulator that never wakes gives equal means in both wake windows and passes the wake row.
      - serious
-     - The wake testbench converts +0.5 FS and also prints the distance of the settled mean from
-       the input, after both power-down cycles.
-     - ``wake.settled_error_mv`` (a row of the project configuration)
+     - The wake testbenches convert +0.5 FS and also print the distance of the settled mean from
+       the input. A second testbench (wake2) repeats the check after a second power-down that
+       follows 40 clocks of conversion.
+     - the project rows wake_settled, wake_second_cycle and wake_second_settled
    * - 15
      - The DAC unit controls could rotate before the DAC near plates leave the summing node, which
        ngspice hides behind its bridge delays.
