@@ -2,7 +2,7 @@
 
 CONFIG := signoff/quotameter.toml
 CORNER ?= tt
-BENCHES := sine dc wake wake2 pd bias int1_loop int2_loop noise clkgen quant cosim logic
+BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
 .PHONY: all build test signoff pending clean $(addprefix sim-,$(BENCHES))
 
@@ -37,3 +37,7 @@ clean:
 # the whole 1024-code sine record at tt, outside CI (about 95 minutes of one thread)
 sine-record: build
 	signoff sim records/sine_record.toml sine --corner tt
+
+# the second power-down cycle at every corner, outside CI (about 50 minutes of one thread a corner)
+wake2-record: build
+	signoff sim records/wake2_record.toml wake2 --corner $(CORNER)

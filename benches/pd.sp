@@ -28,9 +28,9 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 .control
 set num_threads=1
-* Use damped trapezoidal steps and relaxed tolerances, which halve the run time. Plain trap
-* (xmu 0.5) stopped with 'timestep too small' after 45 clocks, so xmu is 0.3.
-option method=trap xmu=0.3 reltol=2e-3 vntol=10u abstol=1n trtol=10 klu
+* Relax the tolerances and shunt every node with 1 TOhm, because the rppd internal nodes went
+* singular and the trapezoidal rule stopped with 'timestep too small'.
+option method=gear reltol=2e-3 vntol=10u abstol=1n trtol=10 klu rshunt=1e12
 save i(vdd) i(vrefp) i(vrefn) i(vcm) v(xdut.rst_int)
 tran 1n 2u
 

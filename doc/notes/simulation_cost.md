@@ -18,6 +18,12 @@ Two changes were made:
 - The whole-modulator testbenches use trapezoidal integration with reltol 2e-3, vntol 10 uV,
   abstol 1 nA and KLU. A 200 ns run fell from 34 s to 25 s.
 
+Plain trapezoidal steps then failed twice with 'timestep too small': the sine record at tt after
+45 clocks and the slow-speed dc run at the fast corner after 5.5 clocks, both after singular-matrix
+warnings on the first RC node of the clkgen delay line. Without KLU the sine record failed even
+earlier (1.9 us). With the rule damped (xmu 0.3) the same sine record ran past the failing point,
+so every whole-modulator testbench now uses xmu 0.3.
+
 The cost is still about 10 s of one thread per active clock, so the 1024-code sine record (557
 clocks) needs about 95 minutes. It cannot run inside CI beside the dc and wake testbenches, and is
 run whole by `make sine-record`. Fewer devices in clkgen (176) and in the fourteen comparators (322)
