@@ -87,4 +87,15 @@ VCM and VCMI. Codes from 2 µs after release (code 80 onwards at the fast speed)
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The measured figures, each with the run that made it, are in the Results section of the README.
+At the typical corner the modulator draws about 1.09 mW at the fast speed. The in-band sampled
+noise is estimated at 48.6 µV rms at 105 C from .noise runs, and the power-down current is about
+4.05 µA at the fast corner, of which 1.8 µA is an estimate of the logic leakage. No SNDR has yet been
+measured on transistors, because the 1024-code record needs more than two hours of simulation.
+
+Limits
+------
+
+Keep PD high until VDD and CLK are valid. Feed the references and VCM from sources of 50 ohm or
+less. The 9 ns injection delay stretches to about 13.6 ns at the slow corner, which leaves the
+integrators about 36 ns to settle at 20 MHz.

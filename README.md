@@ -32,7 +32,36 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/quotameter.toml` as CI runs it (see
+.ci/run), on schematics: transistors with junction areas and estimated wire loads, no extraction.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). Rows not
+met or not built are listed, with their reasons, in signoff/pending.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | DC_TT | DC_SLOW | DC_FAST |
+| dc_slow, +0.5 FS at the slow speed (mV) | 2 | DCS_TT | DCS_SLOW | DCS_FAST |
+| power_fast, power_slow (mW) | 2.5, 0.7 | PWR_TT | | |
+| wake, codes 80-207 against 208-335 (mV) | 3 | WAKE_TT | WAKE_SLOW | WAKE_FAST |
+| wake_settled, codes 208-335 against the input (mV) | 3 | WS_TT | WS_SLOW | WS_FAST |
+| powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 4.05 (2.25 + 1.8) |
+| sampled_noise, .noise estimate (uV rms in band) | 60 | | | 48.6 |
+| ota1_phase_margin / cm (deg) | 60 / 45 | 100.2 / 90.1 | 103.8 / 95.2 | 89.2 / 86.4 |
+| OTA1 tail Vsd (V) | 0.1 at slow | 0.44 | 0.32 | 0.58 |
+| ota2_phase_margin / cm (deg) | 45 / 45 | 93.9 / 62.9 | 106.9 / 69.6 | 88.3 / 65.9 |
+| bias_startup (us) | 1 | 0.134 | 0.170 | 0.112 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | |
+| sine_tt (dB) | 66 | not measured: the record does not fit CI | | |
+| model rows, flow rows | | not built yet | | |
+
+
+## Design figures
+
+| item | value |
+|---|---|
+| MOSFETs in the whole modulator | 936 (clkgen 172, quant1 and quant2 322, int2 with OTA2 196, int1 with OTA1 110, residue 59, drivers 56, bias 20, ladder 1) |
+| cost of one fast-speed clock period, whole modulator at tt | about 14 s of one thread, 400 to 650 accepted time points (gear, reltol 2e-3, KLU; runs of benches/sine.sp to 3.6 us and of benches/dc.sp, schematic) |
+| ideal DVOE loop, -3 dBFS near the band edge, 12288 codes | 75 dB SQNR (quotameter/loop.py, model with every error at zero); the reference paper reports 62.08 dB for a 3-bit Q2 and a 9 dB gain, given as context only |
 
 ## Setting up
 
