@@ -107,7 +107,8 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
      - The wake testbenches convert +0.5 FS and also print the distance of the settled mean from
        the input. A second testbench (wake2) repeats the check after a second power-down that
        follows 40 clocks of conversion.
-     - the project rows wake_settled, wake_second_cycle and wake_second_settled
+     - the project row wake_settled; the second cycle's rows run outside CI (``make
+       wake2-record``) and are listed in signoff/pending until a run has finished
    * - 15
      - The DAC unit controls could rotate before the DAC near plates leave the summing node, which
        ngspice hides behind its bridge delays.

@@ -32,25 +32,28 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/quotameter.toml` as CI runs it (see
-.ci/run), on schematics: transistors with junction areas and estimated wire loads, no extraction.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (85 minutes on 8 cores),
+which runs `signoff run signoff/quotameter.toml`, on schematics: transistors with junction areas and estimated wire loads, no extraction.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). Rows not
 met or not built are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | DC_TT | DC_SLOW | DC_FAST |
-| dc_slow, +0.5 FS at the slow speed (mV) | 2 | DCS_TT | DCS_SLOW | DCS_FAST |
-| power_fast, power_slow (mW) | 2.5, 0.7 | PWR_TT | | |
-| wake, codes 80-207 against 208-335 (mV) | 3 | WAKE_TT | WAKE_SLOW | WAKE_FAST |
-| wake_settled, codes 208-335 against the input (mV) | 3 | WS_TT | WS_SLOW | WS_FAST |
+| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | 0.00, 0.00, 0.00 | 0.45, 0.00, run stopped (timestep too small) | 0.45, 0.00, 0.45 |
+| dc_slow, +0.5 FS at the slow speed (mV) | 2 | 0.00 | 1.34 | 0.89 |
+| power_fast, power_slow (mW) | 2.5, 0.7 | 1.09, 0.31 | | |
+| wake, codes 80-207 against 208-335 (mV) | 3 | 0.00 | 0.89 | 0.89 |
+| wake_settled, codes 208-335 against the input (mV) | 3 | 0.00 | 1.79 | 0.89 |
 | powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 4.05 (2.25 + 1.8) |
 | sampled_noise, .noise estimate (uV rms in band) | 60 | | | 48.6 |
 | ota1_phase_margin / cm (deg) | 60 / 45 | 100.2 / 90.1 | 103.8 / 95.2 | 89.2 / 86.4 |
 | OTA1 tail Vsd (V) | 0.1 at slow | 0.44 | 0.32 | 0.58 |
 | ota2_phase_margin / cm (deg) | 45 / 45 | 93.9 / 62.9 | 106.9 / 69.6 | 88.3 / 65.9 |
 | bias_startup (us) | 1 | 0.134 | 0.170 | 0.112 |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | |
+| logic_bench, logic_reset (count) | 0, 0 | 0, 0 | | |
+| near-plate and overlap violations of clkgen (count) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| quant1 and quant2 wrong decisions (count) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| logic through d_cosim, wrong unit controls and codes (count) | 0 | 0 | 0 | 0 |
 | sine_tt (dB) | 66 | not measured: the record does not fit CI | | |
 | model rows, flow rows | | not built yet | | |
 
