@@ -34,7 +34,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: build
 clean:
 	rm -rf build
 
-# the whole 1024-code sine record at tt, outside CI (about 95 minutes of one thread)
+# the whole 1024-code sine record at tt, outside CI (more than two hours of one thread)
 sine-record: build
 	signoff sim records/sine_record.toml sine --corner tt
 

@@ -71,7 +71,7 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
      - At most 1000 MOSFETs, dc starts from reset with 16 settling clocks, sine has its minutes
        set, faults aim at short testbenches, and the cost per clock is recorded.
      - the per-clock cost in the README; CI wall time. The first whole-circuit runs cost about
-       10 s of one thread per clock, so the 1024-code sine record does not fit CI and is listed in
+       14 s of one thread per clock, so the 1024-code sine record does not fit CI and is listed in
        signoff/pending
    * - 9
      - The power-down budget left out the logic and the clock receiver, 4.6 uA against 5 uA.
@@ -92,7 +92,7 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
    * - 12
      - The odd unit controls could change while the DAC still injected.
      - minor
-     - Injection ends at the clock rise, and the odd controls hold until DSEL falls after that.
+     - Injection ends at the clock rise, and the odd controls hold until STE rises after that.
      - logic_bench; cosim testbench
    * - 13
      - In power-down the OTAs pull their outputs to VSS while RST_INT would tie the same outputs to
@@ -113,8 +113,8 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
      - The DAC unit controls could rotate before the DAC near plates leave the summing node, which
        ngspice hides behind its bridge delays.
      - serious
-     - The controls change only when DSEL falls, which clkgen places after the near plates have
-       opened, and the pointers are clocked by the strobes STE and STO, never by CLK.
+     - The controls change only when STE rises or DSEL rises, which clkgen places after the
+       near plates have opened, and the pointers are clocked by the strobes STE and STO, never by CLK.
      - near_plate_violations of the clkgen testbench; cosim testbench. The fast-corner run with
        minimum bridge delays is listed in signoff/pending.
    * - 16

@@ -78,7 +78,7 @@ def wake_figures(vdd, release):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["sine", "dc", "wake", "wake2"])
+    parser.add_argument("record", choices=["sine", "dc", *WAKE_RELEASE])
     args = parser.parse_args(argv)
     try:
         vdd = float(environment("VDD"))
