@@ -2,9 +2,10 @@
 
 CONFIG := signoff/quotameter.toml
 CORNER ?= tt
+SPEED ?= 1
 BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
-.PHONY: all build test signoff pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all build test signoff pending clean cost solver-check $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -34,10 +35,10 @@ $(addprefix sim-,$(BENCHES)): sim-%: build
 clean:
 	rm -rf build
 
-# the whole 1024-code sine record at tt, outside CI (more than two hours of one thread)
-sine-record: build
-	signoff sim records/sine_record.toml sine --corner tt
+# simulation cost per clock of the whole modulator: make cost CORNER=slow SPEED=0
+cost: build
+	signoff sim records/cost.toml cost --corner $(CORNER) --at speed=$(SPEED)
 
-# the second power-down cycle at every corner, outside CI (about 50 minutes of one thread a corner)
-wake2-record: build
-	signoff sim records/wake2_record.toml wake2 --corner $(CORNER)
+# the dc testbench's solver options against reltol 1e-4, 256 codes at tt, +0.5 FS (about an hour of one thread)
+solver-check: build
+	signoff sim records/solver.toml dc dc_reference -j 2 --corner tt --at speed=1 --at vin_fs=0.5

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below was shown with a failing case, and the plan was
-changed before any circuit was drawn. A second reading of the plan and the specification added the
-four cases at the end of the table. The last column names the run or printed figure that now covers
-each case. A row whose bench is listed in signoff/pending is not yet covered at every corner.
+changed before any circuit was drawn. A second reading of the plan and the specification added
+cases 13 to 16. Cases 17 to 25 come from a review of the first transistor-level cut (its netlists,
+waveforms, logic mutations, measurement code and simulation profile). The last column names the run
+or printed figure that now covers each case. A row whose bench is listed in signoff/pending is not
+yet covered at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,10 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
        re-armed, and 16 clocks ended before the bias had settled.
      - serious
      - PD resets the pointers, DOUT and the wake counter asynchronously and is released
-       synchronously. RST_INT holds for 24 clocks after release.
-     - logic_reset; logic_bench with two power-down cycles; wake with two power-down cycles
+       synchronously. RST_INT holds for a count of clocks after the synchronised release that
+       covers the bias start with margin (8 clocks, 0.4 us at the fast speed).
+     - logic_reset; logic_bench with two power-down cycles; the wake testbench, which powers up,
+       converts, powers down again and takes its rows after the second release
    * - 8
      - The sign-off run did not fit the CI time on two cores.
      - serious
@@ -98,23 +102,23 @@ each case. A row whose bench is listed in signoff/pending is not yet covered at 
      - In power-down the OTAs pull their outputs to VSS while RST_INT would tie the same outputs to
        VCM, drawing about 1.2 mA from VCM.
      - serious
-     - RST_INT is low while PD is high and high only for the 24 clocks after release. The pd and
-       wake testbenches take RST_INT from the logic.
+     - RST_INT is low while PD is high and high only for the 8 clocks after the synchronised
+       release. The pd and wake testbenches take RST_INT from the logic.
      - powerdown_current; logic_bench
    * - 14
      - A modulator that never wakes gives equal means in both wake windows and passes the wake row.
      - serious
-     - The wake testbenches convert +0.5 FS and also print the distance of the settled mean from
-       the input. A second testbench (wake2) repeats the check after a second power-down that
-       follows 40 clocks of conversion.
-     - the project row wake_settled; the second cycle's rows run outside CI (``make
-       wake2-record``) and are listed in signoff/pending until a run has finished
+     - The wake testbench converts +0.5 FS and also prints the distance of the settled mean from
+       the input. It powers up, converts for about 10 clocks, powers down until both integrators
+       sit near a rail, and takes both rows after the second release.
+     - the rows wake and wake_settled at every corner, on the second of two power-down cycles
    * - 15
      - The DAC unit controls could rotate before the DAC near plates leave the summing node, which
        ngspice hides behind its bridge delays.
      - serious
-     - The controls change only when STE rises or DSEL rises, which clkgen places after the
-       near plates have opened, and the pointers are clocked by the strobes STE and STO, never by CLK.
+     - The controls change only after STE and after STO, each once, and clkgen places both
+       strobes after the DAC near plates have opened. The pointers are clocked by the strobes,
+       never by CLK.
      - near_plate_violations of the clkgen testbench; cosim testbench. The fast-corner run with
        minimum bridge delays is listed in signoff/pending.
    * - 16

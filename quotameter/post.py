@@ -5,14 +5,11 @@ Run after a deck, in the project root, with SIGNOFF_DIR naming the run folder:
     python3 -m quotameter.post sine
     python3 -m quotameter.post dc
     python3 -m quotameter.post wake
-    python3 -m quotameter.post wake2
 """
 
 import argparse
 import os
 import sys
-
-import numpy as np
 
 from . import records, spectrum
 from .spectrum import RecordError
@@ -21,14 +18,15 @@ FULL_SCALE_V = 0.4
 FAST_PERIOD = 50e-9
 SLOW_PERIOD = 400e-9
 DOUT = ["v(dout0)", "v(dout1)", "v(dout2)"]
+STATES = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 
 # record layout, in clock periods from t = 0, shared with the decks
-SINE_FIRST_CLOCK = 44
+SINE_FIRST_CLOCK = 30
 SINE_CODES = 1024
 SINE_TONE_BIN = 13
-DC_FIRST_CLOCK = 44
+DC_FIRST_CLOCK = 30
 DC_CODES = 256
-WAKE_RELEASE = {"wake": 4, "wake2": 50}
+WAKE_RELEASE = 25
 WAKE_WINDOW = (80, 208, 336)
 
 
@@ -39,35 +37,50 @@ def environment(name, default=None):
     return value
 
 
-def read_codes(first_clock, count, period, vdd):
-    folder = environment("DIR")
-    path = os.path.join(folder, "dout.txt")
-    time, columns = records.read_wrdata(path, DOUT)
+def read_record(with_states=False):
+    """Time and columns of the record that the deck wrote as dout.txt."""
+    names = DOUT + (STATES if with_states else [])
+    return records.read_wrdata(os.path.join(environment("DIR"), "dout.txt"), names)
+
+
+def codes_from(time, columns, first_clock, count, period, vdd):
     bits = [columns[name] for name in DOUT]
     return records.dout_codes(time, bits, period, first_clock * period, count, vdd)
 
 
-def sine_figures(vdd):
-    codes = read_codes(SINE_FIRST_CLOCK, SINE_CODES, FAST_PERIOD, vdd)
+def swings(time, columns, start, common):
+    """Peak excursion of V1 and V2 from the common level after `start`, per side."""
+    v1p, v1n, v2p, v2n = (columns[name] for name in STATES)
+    return {"v1_swing_v": records.peak_swing(time, v1p, v1n, common, start),
+            "v2_swing_v": records.peak_swing(time, v2p, v2n, common, start)}
+
+
+def sine_figures(vdd, common):
+    time, columns = read_record(with_states=True)
+    codes = codes_from(time, columns, SINE_FIRST_CLOCK, SINE_CODES, FAST_PERIOD, vdd)
     rate = 2 / FAST_PERIOD
     sndr = spectrum.sndr_db(codes, rate, 625e3, points=SINE_CODES, tone_bin=SINE_TONE_BIN)
-    return {"transistor_sndr_db": sndr}
+    return {"transistor_sndr_db": sndr,
+            **swings(time, columns, SINE_FIRST_CLOCK * FAST_PERIOD, common)}
 
 
-def dc_figures(vdd):
+def dc_figures(vdd, common):
     speed = int(float(environment("SPEED")))
     vin_fs = float(environment("VIN_FS"))
     period = FAST_PERIOD if speed else SLOW_PERIOD
-    codes = read_codes(DC_FIRST_CLOCK, DC_CODES, period, vdd)
+    time, columns = read_record(with_states=True)
+    codes = codes_from(time, columns, DC_FIRST_CLOCK, DC_CODES, period, vdd)
     mean_mv = spectrum.code_mean_mv(codes, FULL_SCALE_V)
     return {"transistor_mean_mv": mean_mv,
-            "transistor_error_mv": abs(mean_mv - 1000 * FULL_SCALE_V * vin_fs)}
+            "transistor_error_mv": abs(mean_mv - 1000 * FULL_SCALE_V * vin_fs),
+            **swings(time, columns, DC_FIRST_CLOCK * period, common)}
 
 
-def wake_figures(vdd, release):
+def wake_figures(vdd, common):
     vin_fs = float(environment("VIN_FS", "0.5"))
     first, middle, last = WAKE_WINDOW
-    codes = read_codes(release, last, FAST_PERIOD, vdd)
+    time, columns = read_record()
+    codes = codes_from(time, columns, WAKE_RELEASE, last, FAST_PERIOD, vdd)
     early = spectrum.code_mean_mv(codes[first:middle], FULL_SCALE_V)
     late = spectrum.code_mean_mv(codes[middle:last], FULL_SCALE_V)
     return {"early_mean_mv": early,
@@ -76,17 +89,18 @@ def wake_figures(vdd, release):
             "settled_error_mv": abs(late - 1000 * FULL_SCALE_V * vin_fs)}
 
 
+FIGURES = {"sine": sine_figures, "dc": dc_figures, "wake": wake_figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["sine", "dc", *WAKE_RELEASE])
+    parser.add_argument("record", choices=sorted(FIGURES))
     args = parser.parse_args(argv)
     try:
         vdd = float(environment("VDD"))
-        if args.record in WAKE_RELEASE:
-            figures = wake_figures(vdd, WAKE_RELEASE[args.record])
-        else:
-            figures = {"sine": sine_figures, "dc": dc_figures}[args.record](vdd)
-    except RecordError as error:
+        common = float(environment("VCM"))
+        figures = FIGURES[args.record](vdd, common)
+    except (RecordError, ValueError) as error:
         print(f"post {args.record}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -26,6 +26,9 @@ def read_wrdata(path, names):
         raise RecordError(f"{path}: unparsed line ({error})") from error
     if data.ndim != 2 or data.shape[1] != len(header):
         raise RecordError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        row, column = np.argwhere(~np.isfinite(data))[0]
+        raise RecordError(f"{path}: non-finite value in column {header[column]}, row {row + 1}")
     lowered = [name.lower() for name in header]
     columns = {}
     for name in names:

@@ -18,11 +18,17 @@ def coherent_bin(f_target, f_sample, points):
     return k
 
 
+# a coherent tone leaves nothing two bins away from it under a Hann window; a quarter-bin
+# offset leaves about -24 dB there
+LEAKAGE_LIMIT_DB = -40.0
+
+
 def sndr_db(codes, f_sample, bandwidth, points=None, tone_bin=None, guard=1):
     """In-band SNDR of a coherent sine in a code record, by a Hann-windowed FFT.
 
     The signal power is the sum of the bins within `guard` of the tone; every other bin from
-    the first above DC up to the band edge counts as noise and distortion.
+    the first above DC up to the band edge counts as noise and distortion. A tone that is not
+    coherent with the record raises RecordError, since its leakage would read as noise.
     """
     record = np.asarray(codes, dtype=float)
     if record.ndim != 1:
@@ -45,6 +51,7 @@ def sndr_db(codes, f_sample, bandwidth, points=None, tone_bin=None, guard=1):
     if not 1 <= tone_bin <= band_bin:
         raise RecordError(f"tone bin {tone_bin} lies outside the band (1..{band_bin})")
 
+    check_coherent(spectrum, tone_bin)
     low, high = max(tone_bin - guard, 1), tone_bin + guard
     signal = spectrum[low:high + 1].sum()
     in_band = spectrum[1:band_bin + 1].sum()
@@ -52,6 +59,19 @@ def sndr_db(codes, f_sample, bandwidth, points=None, tone_bin=None, guard=1):
     if noise <= 0:
         raise RecordError("no noise left in the band")
     return 10.0 * np.log10(signal / noise)
+
+
+def check_coherent(spectrum, tone_bin):
+    """Raise RecordError when the bins two away from the tone hold its leakage."""
+    neighbours = [spectrum[b] for b in (tone_bin - 2, tone_bin + 2) if 1 <= b < spectrum.size]
+    peak = spectrum[tone_bin]
+    if peak <= 0 or not neighbours:
+        raise RecordError(f"no tone in bin {tone_bin}")
+    leakage = 10.0 * np.log10(max(max(neighbours), 1e-300) / peak)
+    if leakage > LEAKAGE_LIMIT_DB:
+        raise RecordError(
+            f"tone in bin {tone_bin} is not coherent: {leakage:.1f} dB two bins away "
+            f"(at most {LEAKAGE_LIMIT_DB:.0f} dB)")
 
 
 def code_mean_mv(codes, full_scale_v=0.4):

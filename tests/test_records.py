@@ -6,20 +6,7 @@ import pytest
 from quotameter import records
 from quotameter.spectrum import RecordError
 
-PERIOD = 50e-9
-VDD = 1.2
-
-
-def dout_waveform(codes, period=PERIOD, first_rise=100e-9, delay=1e-9, step=0.25e-9):
-    """Bits of DOUT as a bench writes them: each code after its clock edge plus a delay."""
-    half = period / 2
-    changes = first_rise + half + half * np.arange(len(codes)) + delay
-    end = changes[-1] + period
-    time = np.arange(0.0, end, step)
-    index = np.searchsorted(changes, time, side="right") - 1
-    counts = np.where(index >= 0, np.take(codes, np.clip(index, 0, None)), 0)
-    bits = [VDD * ((counts >> bit) & 1) for bit in range(3)]
-    return time, bits
+from dout import PERIOD, VDD, dout_waveform
 
 
 def test_codes_read_back_in_order():
@@ -73,6 +60,13 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(dout0)\n0 0\n1e-9 1.2\n")
     with pytest.raises(RecordError, match="no column"):
         records.read_wrdata(path, ["v(dout1)"])
+
+
+def test_non_finite_column_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text("time v(dout0)\n0 0\n1e-9 nan\n2e-9 1.2\n")
+    with pytest.raises(RecordError, match="non-finite value in column v\\(dout0\\)"):
+        records.read_wrdata(path, ["v(dout0)"])
 
 
 def test_missing_file_fails(tmp_path):

@@ -57,6 +57,15 @@ def test_swapped_edge_order_spoils_record():
     assert good - bad > 10
 
 
+@pytest.mark.parametrize("offset", [0.25, 0.5])
+def test_non_coherent_tone_fails(offset):
+    points, tone_bin = 12288, 187
+    n = np.arange(points)
+    record = 0.7 * np.sin(2 * np.pi * (tone_bin + offset) * n / points) + 1e-4 * np.cos(n)
+    with pytest.raises(RecordError, match="not coherent"):
+        spectrum.sndr_db(record, RATE, BAND, tone_bin=tone_bin)
+
+
 def test_inverted_sign_moves_mean():
     record = np.full(256, 0.5)
     assert spectrum.code_mean_mv(record) == pytest.approx(200.0)
