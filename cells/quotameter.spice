@@ -35,18 +35,19 @@ XQ2 RESP RESN T23 T25 T27 T29 T31 T33 T35 T37 Q2CLK O1 O2 O3 O4 O5 O6 O7 VDD VSS
 * DAC unit drivers
 XDRV LU1 LU2 LU3 LU4 LU5 LU6 LU7 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UN1 UN2 UN3 UN4 UN5 UN6 UN7 VDD VSS drivers
 
-* DVOE logic in Icarus
-* Bridge delays are estimates until the flow's timing report sets them. The first node of each
-* d_cosim vector is its most significant bit.
-AIN [CLK PD STE STO DSEL E1 E2 E3 E4 E5 E6 E7 O1 O2 O3 O4 O5 O6 O7]
-+ [DCLK DPD DSTE DSTO DDSEL DE1 DE2 DE3 DE4 DE5 DE6 DE7 DO1 DO2 DO3 DO4 DO5 DO6 DO7] logic_in
-ALOGIC [DO7 DO6 DO5 DO4 DO3 DO2 DO1 DE7 DE6 DE5 DE4 DE3 DE2 DE1 DDSEL DSTO DSTE DPD DCLK]
+* DVOE logic in Icarus, clocked by the gated clock
+* The bridge and d_cosim delays put every logic output 0.55 ns after its strobe, on an instant that
+* the clock phases already make. They are estimates until the flow's timing report sets them. The
+* first node of each d_cosim vector is its most significant bit.
+AIN [Q1CLK PD STE STO E1 E2 E3 E4 E5 E6 E7 O1 O2 O3 O4 O5 O6 O7]
++ [DCLK DPD DSTE DSTO DE1 DE2 DE3 DE4 DE5 DE6 DE7 DO1 DO2 DO3 DO4 DO5 DO6 DO7] logic_in
+ALOGIC [DO7 DO6 DO5 DO4 DO3 DO2 DO1 DE7 DE6 DE5 DE4 DE3 DE2 DE1 DSTO DSTE DPD DCLK]
 + [DRST DD2 DD1 DD0 DU7 DU6 DU5 DU4 DU3 DU2 DU1] dvoe_logic
 AOUT [DU1 DU2 DU3 DU4 DU5 DU6 DU7 DD0 DD1 DD2 DRST]
 + [LU1 LU2 LU3 LU4 LU5 LU6 LU7 DOUT0 DOUT1 DOUT2 RST_INT] logic_out
-.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.3n fall_delay=0.3n
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
-.model dvoe_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dvoe_cosim.vvp"] delay=0.5n
+.model dvoe_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dvoe_cosim.vvp"] delay=0.4n
 
 * wire loads on the long nets
 XWV1P V1P VSS cparasitic c=20f

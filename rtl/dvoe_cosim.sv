@@ -3,7 +3,7 @@
 
 // Keep exactly one input and one output vector, because d_cosim maps ports by position.
 module dvoe_cosim (
-    input  logic [18:0] din,
+    input  logic [17:0] din,
     output logic [10:0] dout
 );
 
@@ -12,9 +12,8 @@ module dvoe_cosim (
         .PD      (din[1]),
         .STE     (din[2]),
         .STO     (din[3]),
-        .DSEL    (din[4]),
-        .E       (din[11:5]),
-        .O       (din[18:12]),
+        .E       (din[10:4]),
+        .O       (din[17:11]),
         .U       (dout[6:0]),
         .DOUT    (dout[9:7]),
         .RST_INT (dout[10])

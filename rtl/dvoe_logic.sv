@@ -6,7 +6,6 @@ module dvoe_logic (
     input  logic       PD,
     input  logic       STE,
     input  logic       STO,
-    input  logic       DSEL,
     input  logic [7:1] E,
     input  logic [7:1] O,
     output logic [7:1] U,
@@ -14,7 +13,8 @@ module dvoe_logic (
     output logic       RST_INT
 );
 
-    localparam int WAKE_PERIODS = 24;
+    localparam int WAKE_PERIODS = 8;
+    localparam int WAKE_WIDTH = $clog2(WAKE_PERIODS);
 
     function automatic logic [2:0] ones(input logic [6:0] bits);
         logic [2:0] total;
@@ -53,29 +53,38 @@ module dvoe_logic (
     end
 
     // Hold the integrators in reset after release
-    logic [4:0] wake_count;
+    // RST_INT rises on the clock edge that releases run and falls WAKE_PERIODS clocks later.
+    logic [WAKE_WIDTH-1:0] wake_count;
 
     always_ff @(posedge CLK or posedge PD) begin
         if (PD) begin
             wake_count <= '0;
             RST_INT    <= 1'b0;
-        end else if (sync_first) begin
-            RST_INT <= (wake_count < 5'(WAKE_PERIODS));
-            if (wake_count < 5'(WAKE_PERIODS))
-                wake_count <= wake_count + 5'd1;
+        end else if (!run) begin
+            RST_INT <= sync_first;
+        end else if (RST_INT) begin
+            if (wake_count == WAKE_WIDTH'(WAKE_PERIODS - 1))
+                RST_INT <= 1'b0;
+            else
+                wake_count <= wake_count + 1'b1;
         end
     end
 
     // Capture the even code and advance its pointer
-    logic [2:0] even_count, even_pointer;
+    logic [2:0] even_count, even_pointer, even_next;
+    logic [7:1] even_word, odd_word;
+
+    assign even_next = ones(E);
 
     always_ff @(posedge STE or negedge run) begin
         if (!run) begin
             even_count   <= '0;
             even_pointer <= '0;
+            even_word    <= '0;
         end else begin
-            even_count   <= ones(E);
-            even_pointer <= advance(even_pointer, even_count);
+            even_count   <= even_next;
+            even_pointer <= advance(even_pointer, even_next);
+            even_word    <= rotated(even_next, even_pointer) ^ odd_word;
         end
     end
 
@@ -88,20 +97,24 @@ module dvoe_logic (
         odd_next = (odd_sum < 4'd4) ? 3'd0 : (odd_sum > 4'd11) ? 3'd7 : 3'(odd_sum - 4'd4);
     end
 
+    // The odd pattern is complemented because the DAC injects -Yo.
     always_ff @(posedge STO or negedge run) begin
         if (!run) begin
             odd_count   <= '0;
             odd_pointer <= '0;
+            odd_word    <= '1;
         end else begin
             odd_count   <= odd_next;
-            odd_pointer <= advance(odd_pointer, odd_count);
+            odd_pointer <= advance(odd_pointer, odd_next);
+            odd_word    <= ~rotated(odd_next, odd_pointer) ^ even_word;
         end
     end
 
-    // Select the unit controls
-    // The odd pattern stays on the DAC from injection until STE brings the new even code, so the
-    // far plates move once while the near plates sit at VCMI instead of twice.
-    assign U = (STE && !DSEL) ? rotated(even_count, even_pointer) : ~rotated(odd_count, odd_pointer);
+    // Drive the unit controls
+    // Each strobe loads only its own word with the wanted pattern XOR the other word, so every
+    // bit of U changes once, one clock-to-output delay after the strobe, and never shows a stale
+    // pattern in between.
+    assign U = even_word ^ odd_word;
 
     // Send codes on both clock edges
     // The two registers are combined by XOR so that DOUT never passes through a clock mux.
