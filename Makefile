@@ -5,7 +5,7 @@ CORNER ?= tt
 SPEED ?= 1
 BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
-.PHONY: all build test signoff pending clean cost solver-check $(addprefix sim-,$(BENCHES))
+.PHONY: all build test signoff pending clean cost solver-check mosfets $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -42,3 +42,7 @@ cost: build
 # the dc testbench's solver options against reltol 1e-4, 256 codes at tt, +0.5 FS (about an hour of one thread)
 solver-check: build
 	signoff sim records/solver.toml dc dc_reference -j 2 --corner tt --at speed=1 --at vin_fs=0.5
+
+# MOSFETs of the modulator by block
+mosfets:
+	python3 scripts/mosfet_count.py

@@ -16,9 +16,10 @@ RRP VRPS VREFP 50
 RRN VRNS VREFN 50
 VPD PD 0 0
 
-* phases, 50 ns period, Q1CLK rising at 50 ns
-VQ1 Q1S 0 PULSE(0 {vdd} 50n 100p 100p 24.9n 50n)
-VQ2 Q2S 0 PULSE(0 {vdd} 54.5n 100p 100p 24.9n 50n)
+* phases, 50 ns period from the clock edge at 50 ns
+* Q1CLK is high from 0.2 ns to 25 ns of each period, and Q2CLK from 4.0 ns to 25.2 ns.
+VQ1 Q1S 0 PULSE(0 {vdd} 50.2n 100p 100p 24.7n 50n)
+VQ2 Q2S 0 PULSE(0 {vdd} 54.0n 100p 100p 21.1n 50n)
 VRSN RSNS 0 PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
 VRSNB RSNBS 0 PULSE({vdd} 0 25n 100p 100p 24.9n 50n)
 VRSF RSFS 0 PULSE(0 {vdd} 25n 100p 100p 25.4n 50n)
@@ -30,7 +31,7 @@ RRSNB RSNBS RSNB 50
 RRSF RSFS RSF 50
 RRSFB RSFBS RSFB 50
 
-* V1 and V2, one point a period, changed 24 ns before each Q1CLK rise
+* V1 and V2, one point a period, changed 24 ns before each clock edge
 VV1P V1PS 0 PWL(0 {vcm+0.00000} 76.0n {vcm+0.00000} 76.1n {vcm+0.00000} 
 + 126.0n {vcm+0.00000} 126.1n {vcm+0.02500} 176.0n {vcm+0.02500} 176.1n {vcm-0.02500} 
 + 226.0n {vcm-0.02500} 226.1n {vcm+0.10000} 276.0n {vcm+0.10000} 276.1n {vcm+0.08145} 
@@ -113,9 +114,13 @@ while p < 20
     end
     let k = k + 1
   end
+  let moved = 0
   foreach name e1 e2 e3 e4 e5 e6 e7
     if v($name)[base + 30] > half
       let nreal = nreal + 1
+    end
+    if (v($name)[base + 30] - half)*(v($name)[base + 499] - half) < 0
+      let moved = 1
     end
   end
   if near = 0
@@ -125,10 +130,16 @@ while p < 20
     end
   end
 
+  * E held through the reset until just before the next strobe
+  if moved = 1
+    let count1 = count1 + 1
+    echo "quant1 lost its decision at point $&p"
+  end
+
   * residue just before the quant2 strobe and 0.1 ns after it
   let yeset[p] = (2*nreal - 7)/7
-  let res[p] = v(resp)[base + 44] - v(resn)[base + 44]
-  let resd[p] = v(resp)[base + 46] - v(resn)[base + 46]
+  let res[p] = v(resp)[base + 39] - v(resn)[base + 39]
+  let resd[p] = v(resp)[base + 41] - v(resn)[base + 41]
 
   * quant2 against V1 - 0.2 Ye > (k - 4.5) * 28.57 mV
   let ideal = v1set[p] - 0.2*yeset[p]
@@ -141,7 +152,7 @@ while p < 20
         let want = 1
       end
       let got = 0
-      if v($name)[base + 80] > half
+      if v($name)[base + 84] > half
         let got = 1
       end
       if got <> want

@@ -115,7 +115,9 @@ XCDN5 DNN DFN5 cap_cmim w=6.85u l=6.85u
 XCDN6 DNN DFN6 cap_cmim w=6.85u l=6.85u
 XCDN7 DNN DFN7 cap_cmim w=6.85u l=6.85u
 
-* bank A far plates: track -X, inject +X; TGs keep 0.4 to 0.8 V under 1 kOhm at ss
+* bank A far plates: track -X, inject +X
+* These transmission gates are 3 to 14 kOhm between 0.4 and 0.7 V at ss, 1.08 V, 0 C, so the tracked
+* charge carries their nonlinearity.
 XMAP1 AFP TRKF_A XN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMAP2 AFP TRKF_AB XN VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMAP3 AFP SUMF_A XP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -13,4 +13,22 @@ XC7 RESP RESN T35 T25 CLK O7 OB7 VDD VSS comparator2
 * clock wiring
 XCWC CLK VSS cparasitic c=5f
 
+* output wiring
+* O(k) comes straight from a latch node of its comparator, so OB(k) gets a dummy route of the same
+* length to keep the two latch loads equal.
+XCWO1 O1 VSS cparasitic c=2f
+XCWO2 O2 VSS cparasitic c=2f
+XCWO3 O3 VSS cparasitic c=2f
+XCWO4 O4 VSS cparasitic c=2f
+XCWO5 O5 VSS cparasitic c=2f
+XCWO6 O6 VSS cparasitic c=2f
+XCWO7 O7 VSS cparasitic c=2f
+XCWB1 OB1 VSS cparasitic c=2f
+XCWB2 OB2 VSS cparasitic c=2f
+XCWB3 OB3 VSS cparasitic c=2f
+XCWB4 OB4 VSS cparasitic c=2f
+XCWB5 OB5 VSS cparasitic c=2f
+XCWB6 OB6 VSS cparasitic c=2f
+XCWB7 OB7 VSS cparasitic c=2f
+
 .ends

@@ -126,3 +126,71 @@ yet covered at every corner.
      - serious
      - PD must be high until VDD and CLK are valid. The port table and the datasheet say so.
      - logic_reset
+   * - 17
+     - One fast clock cost 14.2 s of one thread (24 switching instants of about 100 Newton
+       iterations each, PSP evaluation 85%), so the 1024-code sine record never ran and the
+       sign-off run needed about 600 core-minutes.
+     - serious
+     - Newton iterations (600 per fast clock at tt) and CPU (3 s a clock at every corner) are
+       budgeted, with at most 12 instants a period counting data edges, at most 900 MOSFETs, at
+       most 30 clocks before the first recorded code, and solver options kept only where the
+       256-code mean holds against reltol 1e-4.
+     - ``make cost`` at each corner and speed (README); ``make solver-check``; sine_tt in CI; the
+       core-minutes that .ci/run prints
+   * - 18
+     - int1's input transmission gates are 3.0 to 13.6 kOhm between 0.4 and 0.8 V at the slow
+       corner. HD3 is -56.4 dBc at 200 kHz, in band, and no row near the band edge sees it.
+     - serious
+     - Bootstrapped NMOS input switches, no boosted gate more than VDD above either terminal.
+     - open: the input_hd3 row is listed in signoff/pending
+   * - 19
+     - int2's even-DAC switches to VCM are NMOS alone, 2.7 MOhm at 0.6 V at the slow corner, so the
+       injected charge depends on E(k-1) and E(k).
+     - serious
+     - Both halves on every switch that passes VCM.
+     - open: listed in signoff/pending
+   * - 20
+     - quant2's 1 um by 1 um pairs give about 8.5 mV offset sigma against a 22.9 mV step and the
+       5 mV budget, and the quantiser testbench at nominal matching cannot see it.
+     - serious
+     - Pairs sized for under 5 mV with the residue ratio kept, and mismatch rows with five fixed
+       seeds.
+     - open: listed in signoff/pending
+   * - 21
+     - The logic was clocked by the ungated pad CLK and its cells leak about 3 uA ungated, so the
+       5 uA power-down limit fails either way.
+     - serious
+     - Logic clocked by the gated clock (Q1CLK), its supply switched off by a header in power-down,
+       and the pd testbench simulates it as the kit's standard cells.
+     - the gated clock: logic_bench and the cosim testbench; the header and the cell netlist are
+       open and listed in signoff/pending
+   * - 22
+     - The unit controls showed the previous even pattern for one clock-to-output delay when STE
+       rose, and the wake counter started from the first synchroniser stage.
+     - minor
+     - The unit controls are the XOR of two registers, one loaded at STE and one at STO, so each
+       bit changes once per strobe. The wake counter is enabled by the synchronised release.
+     - logic_bench, whose second pass runs the synthesised gates with a 0.1 ns clock-to-output
+       delay on every flip-flop and watches each bit of U
+   * - 23
+     - The logic testbench never reached the top clip (even count plus the ones of O at 12 or
+       more), so a design without the clip passed.
+     - minor
+     - Directed top-clip and bottom-clip codes.
+     - logic_bench (a copy without the clip reports 310 failures); cosim testbench
+   * - 24
+     - A non-coherent tone read 25 dB where 75 dB is right, without an error. A NaN column read as
+       logic 0. No test imported the post-processing, the ideal loop had no DC test, and a 10%
+       gain error of Q2 passed the loop test.
+     - minor
+     - A tone that leaks more than -40 dB two bins away from its bin fails with a clear error, and
+       so does a non-finite value in a record. The loop's codes are compared with the equations
+       written out again.
+     - pytest: test_spectrum, test_records, test_post, test_loop
+   * - 25
+     - At tt quant1's reset at the falling edge kicks V2 by about 35 mV differential and 150 mV
+       common mode, and V2 is still about 5 mV off when quant1 strobes again. The CMFB leaves V1
+       and V2 about 45 mV above VCM.
+     - minor
+     - Print the disturbance left at the strobe, and mend it where it costs margin.
+     - open: listed in signoff/pending

@@ -30,3 +30,20 @@ The cost is about 14 s of one thread per clock, so the 1024-code sine record (55
 more than two hours. It cannot run inside CI beside the dc and wake testbenches. The second
 power-down cycle (benches/wake2.sp, 218 clocks) is also run outside CI. Fewer devices in clkgen
 (172) and in the fourteen comparators (322) are the next levers.
+
+## Cost testbench on the first cut
+
+`make cost` (benches/cost.sp) pauses the dc run at clocks 8 and 20 and takes ngspice's counters and
+the process's own CPU seconds at both pauses. On the first cut at tt and the fast speed it gave 2582
+Newton iterations, 504 accepted and 206 rejected time points per clock (gear, reltol 2e-3, KLU,
+node shunts), which matches the profile that set the budget.
+
+Two solver levers were tried on that circuit before the clock plan changed:
+
+- `set xtrtol=3` cut the iterations to 1880 per clock (1.37 times), with 315 accepted and 122
+  rejected points and 8 to 9 s of CPU per clock.
+- reltol 5e-3 on top of it stopped with 'timestep too small' at 0.93 us, so it was dropped.
+
+The testbench also counts the switching instants of the phases, decisions, unit controls and DOUT
+(crossings of VDD/2 closer than 0.2 ns taken as one). The first cut had 16 of them a period at
+the modulator's ports, before counting the clock generator's internal taps.
