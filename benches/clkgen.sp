@@ -1,4 +1,4 @@
-clkgen phase timing, overlap and power-down
+clkgen phase timing, overlap, switching instants and power-down
 
 * Drive the supply and pads
 VDD VDD 0 {vdd}
@@ -41,14 +41,24 @@ CSFB SUMF_B 0 150f
 CSFBB SUMF_BB 0 150f
 CDSEL DSEL 0 10f
 
+* Save the ports and every net inside clkgen for the instant count
 .option method=gear reltol=1e-4
 .save v(CLK) v(PD) v(VDD) i(VDD) v(Q1CLK) v(RSN) v(RSNB) v(RSF) v(RSFB) v(BSEL)
 + v(TRKN_A) v(TRKN_B) v(TRKF_A) v(TRKF_AB) v(TRKF_B) v(TRKF_BB) v(STE) v(Q2CLK) v(STO)
 + v(DCHGN) v(DCHGF) v(DCHGFB) v(SUMN_A) v(SUMN_B) v(DSUMN) v(SUMF_A) v(SUMF_AB) v(SUMF_B) v(SUMF_BB) v(DSEL)
++ v(xcg.rsn_stack) v(xcg.q1clk_stack) v(xcg.vdd_gated) v(xcg.ramp_i2) v(xcg.ramp_i3) v(xcg.ramp_i3b)
++ v(xcg.ramp_i4) v(xcg.ramp_i5) v(xcg.ramp_i5b) v(xcg.ramp_i7) v(xcg.ramp_i7b) v(xcg.ramp_i8)
++ v(xcg.trk_stack) v(xcg.trknb) v(xcg.trkfb) v(xcg.sum_stack) v(xcg.sumnb) v(xcg.sumfb) v(xcg.stob)
++ v(xcg.dchg_stack) v(xcg.master) v(xcg.masterb) v(xcg.bselb) v(xcg.trkn_shared) v(xcg.trkf_shared)
 
 .control
 set num_threads=1
 tran 5p 350n 0 10p
+
+* Count switching instants
+* The script clusters the 50% crossings of every net in clkgen, 0.2 ns apart at most.
+write clkgen_nodes.raw
+shell python3 $ROOT/scripts/clkgen_instants.py clkgen_nodes.raw cells.spice
 
 * Set thresholds from the supply
 let supply = v(VDD)[0]
@@ -61,7 +71,9 @@ let quarter = supply / 4
 let near_plate_violations = 0
 let overlap_violations = 0
 let order_violations = 0
+let glitch_violations = 0
 let slowest_edge = 0
+let injection_ns = 0
 foreach period 2 3
   let start = ($period - 1) * 50n + 50p
   let before = start - 50p
@@ -95,13 +107,23 @@ foreach period 2 3
   let toggle_ns = (bank_toggle - start) * 1e9
   echo bsel_toggle_{$period} = "$&toggle_ns"
 
-* Count near-plate switches that open while an injection settles
-* The window opens at the measured injection edge rather than at 9 ns, because the whole
-* delay line stretches with the corner (13.7 ns at the slow corner).
-  meas tran inject when v(DSUMN)=$&half rise=1 td=$&before
+* Take the injection from the SUMN of the bank that injects
+  meas tran inject_a when v(SUMN_A)=$&half rise=1 td=$&before
+  meas tran inject_b when v(SUMN_B)=$&half rise=1 td=$&before
+  let inject = inject_a
+  if inject_b < inject
+    let inject = inject_b
+  end
   let inject_ns = (inject - start) * 1e9
   echo inject_{$period} = "$&inject_ns"
-  let window = inject
+  if inject_ns > injection_ns
+    let injection_ns = inject_ns
+  end
+
+* Count near-plate switches that open while an injection settles
+* The window opens at the measured DSUMN edge rather than at 9 ns, because the delays
+* stretch with the corner.
+  meas tran window when v(DSUMN)=$&half rise=1 td=$&before
   foreach phase TRKN_A TRKN_B SUMN_A SUMN_B DSUMN DCHGN RSN
     meas tran opening when v($phase)=$&half fall=1 td=$&window
     if opening < start + 50n
@@ -114,10 +136,31 @@ foreach period 2 3
   let stop = start + 50n
   let overlap = (v(TRKN_A) gt quarter) * (v(SUMN_A) gt quarter) + (v(TRKN_B) gt quarter) * (v(SUMN_B) gt quarter)
   let overlap = overlap + (v(TRKF_A) gt quarter) * (v(SUMF_A) gt quarter) + (v(TRKF_B) gt quarter) * (v(SUMF_B) gt quarter)
-  let overlap = overlap + (v(DCHGN) gt quarter) * (v(DSUMN) gt quarter)
+  let overlap = overlap + (v(DCHGN) gt quarter) * (v(DSUMN) gt quarter) + (v(DCHGF) gt quarter) * (v(DSEL) gt quarter)
   meas tran overlap_worst max overlap from=$&start to=$&stop
   let overlap_violations = overlap_violations + overlap_worst
+
+* Count phases that move at the falling clock edge but should hold
+  let edge_from = start + 24.5n
+  let edge_to = start + 27.5n
+  foreach phase BSEL TRKN_A TRKN_B TRKF_A TRKF_AB TRKF_B TRKF_BB DCHGN DCHGF DCHGFB SUMN_A SUMN_B DSUMN SUMF_A SUMF_AB SUMF_B SUMF_BB DSEL
+    meas tran held find v($phase) at=$&edge_from
+    meas tran dip min v($phase) from=$&edge_from to=$&edge_to
+    meas tran bump max v($phase) from=$&edge_from to=$&edge_to
+    if held > half
+      if dip < high
+        let glitch_violations = glitch_violations + 1
+        echo "$phase dips to" $&dip "at the falling edge"
+      end
+    else
+      if bump > low
+        let glitch_violations = glitch_violations + 1
+        echo "$phase rises to" $&bump "at the falling edge"
+      end
+    end
+  end
 end
+let settle_ns = 50 - injection_ns
 
 * Check the event order in the third period
 * Whichever bank works in this period is taken by the earlier edge of the pair.
@@ -131,7 +174,10 @@ meas tran q2_edge when v(Q2CLK)=$&half rise=1 td=$&before
 meas tran sto_edge when v(STO)=$&half rise=1 td=$&before
 meas tran dchgn_open when v(DCHGN)=$&half fall=1 td=$&before
 meas tran dchgf_open when v(DCHGF)=$&half fall=1 td=$&before
+meas tran dsumn_open when v(DSUMN)=$&half fall=1 td=$&before
+meas tran dsel_open when v(DSEL)=$&half fall=1 td=$&before
 meas tran dsumn_close when v(DSUMN)=$&half rise=1 td=$&before
+meas tran dsel_close when v(DSEL)=$&half rise=1 td=$&before
 meas tran trkn_open when v(TRKN_A)=$&half fall=1 td=$&before
 meas tran bank_b_edge when v(TRKN_B)=$&half fall=1 td=$&before
 if bank_b_edge < trkn_open
@@ -186,6 +232,10 @@ if sumf_open < sumn_open
   let order_violations = order_violations + 1
   echo "sumf_open comes before sumn_open"
 end
+if dsel_open < dsumn_open
+  let order_violations = order_violations + 1
+  echo "dsel_open comes before dsumn_open"
+end
 if select_edge < trkf_open
   let order_violations = order_violations + 1
   echo "select_edge comes before trkf_open"
@@ -230,6 +280,10 @@ if sumf_close < sumn_close
   let order_violations = order_violations + 1
   echo "sumf_close comes before sumn_close"
 end
+if dsel_close < dsumn_close
+  let order_violations = order_violations + 1
+  echo "dsel_close comes before dsumn_close"
+end
 
 * Check that power-down holds every phase low
 let pd_active_phases = 0
@@ -247,7 +301,10 @@ foreach phase RSNB RSFB TRKF_AB TRKF_BB DCHGFB SUMF_AB SUMF_BB
     echo "$phase is active in power-down"
   end
 end
-meas tran pd_supply avg i(VDD) from=250n to=310n
+
+* Average the supply over whole clock periods
+* The clock keeps running in power-down, so a window of whole periods cancels its coupling.
+meas tran pd_supply avg i(VDD) from=255n to=305n
 meas tran run_supply avg i(VDD) from=50.05n to=150.05n
 let pd_supply_ua = -pd_supply * 1e6
 let run_supply_ua = -run_supply * 1e6
@@ -256,6 +313,9 @@ let slowest_edge_ps = slowest_edge * 1e12
 echo near_plate_violations = "$&near_plate_violations"
 echo overlap_violations = "$&overlap_violations"
 echo order_violations = "$&order_violations"
+echo glitch_violations = "$&glitch_violations"
+echo injection_ns = "$&injection_ns"
+echo settle_ns = "$&settle_ns"
 echo slowest_edge_ps = "$&slowest_edge_ps"
 echo pd_active_phases = "$&pd_active_phases"
 echo pd_supply_ua = "$&pd_supply_ua"
