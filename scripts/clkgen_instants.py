@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from quotameter.cost import crossing_times as crossings  # noqa: E402
+
 CELL = "clkgen"
 INSTANCE = "xcg"
 INPUTS = {"clk", "pd", "vdd", "vss"}
@@ -40,13 +43,6 @@ def cell_nets(path):
                 break
             nets.add(word)
     return ports, sorted(nets - set(ports))
-
-
-def crossings(time, wave, level):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    start, step = wave[index], wave[index + 1] - wave[index]
-    return time[index] + (level - start) / step * (time[index + 1] - time[index])
 
 
 def voltage(vectors, name):
