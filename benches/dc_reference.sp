@@ -13,7 +13,7 @@ VPD pd_s 0 PWL(0 {vdd} {0.75*tclk} {vdd} {0.75*tclk+100p} 0)
 set num_threads=1
 
 * tighten the solver to the reference against which the testbenches' options are kept
-option reltol=1e-4
+option reltol=1e-4 vntol=10u abstol=1n
 set xtrtol=1
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran $&tmax $&tstop

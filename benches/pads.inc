@@ -27,5 +27,6 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 * solver
 * Gear steps and a 1 TOhm shunt on every node, because the rppd internal nodes went singular and
-* the trapezoidal rule stopped with 'timestep too small'.
-.options method=gear reltol=2e-3 vntol=10u abstol=1n klu rshunt=1e12
+* the trapezoidal rule stopped with 'timestep too small'. The testbenches also set xtrtol=3 in
+* their control blocks. Both are checked by make solver-check against reltol 1e-4.
+.options method=gear reltol=2e-3 vntol=100u abstol=10n klu rshunt=1e12
