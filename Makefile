@@ -5,7 +5,7 @@ CORNER ?= tt
 SPEED ?= 1
 BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
-.PHONY: all build test signoff pending clean cost solver-check mosfets $(addprefix sim-,$(BENCHES))
+.PHONY: all build test signoff pending clean cost solver-check mosfets sine-record $(addprefix sim-,$(BENCHES))
 
 all: build
 
@@ -46,3 +46,7 @@ solver-check: build
 # MOSFETs of the modulator by block
 mosfets:
 	python3 scripts/mosfet_count.py
+
+# the whole 1024-code sine record at tt, outside CI (about 80 minutes of one thread)
+sine-record: build
+	signoff sim records/sine.toml sine --corner tt

@@ -13,7 +13,6 @@ VPD pd_s 0 PWL(0 {vdd} {0.75*tclk} {vdd} {0.75*tclk+100p} 0)
 
 .control
 set num_threads=1
-set xtrtol=3
 save v(dout0) v(dout1) v(dout2)
 save v(xdut.q1clk) v(xdut.rsn) v(xdut.rsf) v(xdut.bsel) v(xdut.trkn_a) v(xdut.trkn_b)
 save v(xdut.trkf_a) v(xdut.trkf_b) v(xdut.ste) v(xdut.q2clk) v(xdut.sto) v(xdut.dchgn)

@@ -12,7 +12,6 @@ VPD pd_s 0 PWL(0 {vdd} {0.75*tclk} {vdd} {0.75*tclk+100p} 0)
 
 .control
 set num_threads=1
-set xtrtol=3
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 save v(vdd) v(refp_s) v(refn_s) v(cm_s) v(xp_s) v(xn_s) i(vdd) i(vrefp) i(vrefn) i(vcm) i(vxp) i(vxn)
 tran $&tmax $&tstop

@@ -27,6 +27,8 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 
 * solver
 * Gear steps and a 1 TOhm shunt on every node, because the rppd internal nodes went singular and
-* the trapezoidal rule stopped with 'timestep too small'. The testbenches also set xtrtol=3 in
-* their control blocks. Both are checked by make solver-check against reltol 1e-4.
+* the trapezoidal rule stopped with 'timestep too small'. The truncation tolerance stays at the
+* xtrtol=1 that ngspice sets for XSPICE devices, because xtrtol=3 stopped a third of the dc runs
+* with 'timestep too small' where the logic takes a strobe. make solver-check compares these
+* options with reltol 1e-4.
 .options method=gear reltol=2e-3 vntol=100u abstol=10n klu rshunt=1e12

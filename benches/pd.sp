@@ -9,7 +9,6 @@ VPD pd_s 0 {vdd}
 
 .control
 set num_threads=1
-set xtrtol=3
 save i(vdd) i(vrefp) i(vrefn) i(vcm) v(xdut.rst_int)
 tran 1n 2u
 

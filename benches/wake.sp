@@ -15,7 +15,6 @@ VPD pd_s 0 PWL(0 {vdd} {0.75*tclk} {vdd} {0.75*tclk+100p} 0 {20.75*tclk} 0 {20.7
 
 .control
 set num_threads=1
-set xtrtol=3
 save v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran $&tmax $&tstop
 set wr_singlescale

@@ -22,12 +22,11 @@ XM11 VDD_GATED PD VDD VDD sg13_lv_pmos w=300u l=0.13u ad=102p as=102p pd=600.68u
 XC1 VDD_GATED VSS cap_cmim w=25u l=25u $ local supply for the phase edges
 
 * Ramp to I2, far-plate residue phase
-* Each ramp is an RC from an earlier edge, cleared by an NMOS while the clock is low. A capacitor
-* from the output stage back onto the ramp snaps it through the threshold, so the ramp, its
-* inverter and its output cross half the supply within 0.2 ns of each other.
+* Each ramp is an RC from an earlier edge, cleared by an NMOS while the clock is low. The ramps
+* have no positive feedback, because a snapping ramp stopped whole-modulator runs with 'timestep
+* too small' at the loose tolerances that the clocked testbenches use.
 XR1 RSNB RAMP_I2 VSS rppd w=0.5u l=7u $ RSF falls 0.4 ns after RSNB rises
 XC2 RAMP_I2 VSS cap_cmim w=4u l=4u $ with the RSF gate, sets the I2 delay
-XC3 RAMP_I2 RSFB cap_cmim w=3u l=3u $ feedback from RSFB, sharpens the threshold crossing
 XM12 RAMP_I2 RSN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ resets the ramp within 0.1 ns of RSN
 XM13 RSF RAMP_I2 VSS VSS sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide, so RSF falls early on the ramp
 XM14 RSF RAMP_I2 VDD_GATED VDD sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 300 ps rise into 150 fF and the internal fan-out
@@ -36,9 +35,8 @@ XM16 RSFB RSF VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=1
 XCW_RSF RSF VSS cparasitic c=8f
 
 * Ramp to I3, STE
-XR2 Q1CLK RAMP_I3 VSS rppd w=0.5u l=37.2u $ 1.3 ns from Q1CLK
-XC4 RAMP_I3 VSS cap_cmim w=6u l=6u $ 1.3 ns from Q1CLK
-XC5 RAMP_I3 STE cap_cmim w=4u l=4u $ feedback from STE, sharpens the threshold crossing
+XR2 Q1CLK RAMP_I3 VSS rppd w=0.5u l=47u $ 1.4 ns from Q1CLK, after the slowest quant1 decision
+XC4 RAMP_I3 VSS cap_cmim w=6u l=6u $ with XR2, sets the STE delay
 XM17 RAMP_I3 RSN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets an 80 fF ramp within 0.1 ns
 XM18 RAMP_I3B RAMP_I3 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ threshold just below half the supply
 XM19 RAMP_I3B RAMP_I3 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ threshold just below half the supply
@@ -53,9 +51,8 @@ XC6 RAMP_I4 VSS cap_cmim w=4u l=4u $ I4 follows STE by the logic delay
 XM22 RAMP_I4 RSF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, so the ramp resets only after RSF has risen
 
 * Ramp to I5, Q2CLK
-XR4 Q1CLK RAMP_I5 VSS rppd w=0.5u l=50.4u $ 3.7 ns from Q1CLK
+XR4 Q1CLK RAMP_I5 VSS rppd w=0.5u l=58u $ 3.8 ns from Q1CLK, after the DAC kick on the references has settled
 XM23 VSS RAMP_I5 VSS VSS sg13_lv_nmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ gate capacitance, its corner offsets the rppd corner
-XC7 RAMP_I5 Q2CLK cap_cmim w=5u l=5u $ feedback from Q2CLK, sharpens the threshold crossing
 XM24 RAMP_I5 RSN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ resets a 200 fF ramp within 0.1 ns
 XM25 RAMP_I5B RAMP_I5 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the Q2CLK driver from a slow ramp
 XM26 RAMP_I5B RAMP_I5 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the Q2CLK driver from a slow ramp
@@ -65,7 +62,6 @@ XM28 Q2CLK RAMP_I5B VDD_GATED VDD sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=
 * Ramp to I7, STO
 XR5 Q1CLK RAMP_I7 VSS rppd w=0.5u l=70.3u $ 8.1 ns from Q1CLK
 XM29 VSS RAMP_I7 VSS VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ gate capacitance, its corner offsets the rppd corner
-XC8 RAMP_I7 STO cap_cmim w=4u l=4u $ feedback from STO, sharpens the threshold crossing
 XM30 RAMP_I7 RSF VSS VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ resets a 300 fF ramp within 0.1 ns
 XM31 RAMP_I7B RAMP_I7 VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ threshold just below half the supply
 XM32 RAMP_I7B RAMP_I7 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ threshold just below half the supply
@@ -75,7 +71,6 @@ XM34 STO RAMP_I7B VDD_GATED VDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=1
 * Ramp to I8
 XR6 STO RAMP_I8 VSS rppd w=0.5u l=19.7u $ I8 follows STO by the logic delay
 XC9 RAMP_I8 VSS cap_cmim w=4u l=4u $ I8 follows STO by the logic delay
-XC10 RAMP_I8 DSUMN cap_cmim w=3u l=3u $ feedback from DSUMN, sharpens the threshold crossing
 XM35 RAMP_I8 RSF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, so the ramp resets only after RSF has risen
 
 * Form the tracking phases, low while active

@@ -67,10 +67,13 @@ Operation
      - 78.1 kHz
      - 5 MS/s
 
-Within each clock period every branch leaves its summing node at the rising edge, quant1 decides on
-the second integrator, quant2 decides on the residue at about 4.5 ns, and every branch injects at
-about 9 ns. The integrators then settle until the next rising edge. The slow speed keeps the same
-absolute delays.
+Within each clock period every branch leaves its summing node at the rising edge and quant1 decides
+on the second integrator. The logic takes the even code at about 1.7 ns, quant2 decides on the
+residue from about 3.9 ns, the logic takes the odd code at about 8.2 ns, and every branch injects at
+about 9.2 ns. The integrators then settle until the next rising edge. The slow speed keeps the same
+absolute delays. The clock edges and the logic's outputs are grouped into eight switching instants
+a period, so that a transistor-level simulation stays affordable. These times come from the cost
+testbench at the typical corner, on the schematic.
 
 Power-down and wake-up
 ----------------------
@@ -80,9 +83,11 @@ receiver, and the OTA outputs are pulled to VSS, so both integrators sit near a 
 keeps its integrator reset (RST_INT) low during power-down, because the reset switches would
 otherwise tie the pulled-down outputs to VCM.
 
-After PD falls, the bias cell starts within 1 µs, and RST_INT is asserted for 24 clock periods
-(1.2 µs at the fast speed) after a two-period synchroniser. The integrators are then released from
-VCM and VCMI. Codes from 2 µs after release (code 80 onwards at the fast speed) are valid.
+After PD falls, the bias cell starts within 1 µs (0.17 µs at the slow corner), and RST_INT is
+asserted for 8 clock periods (0.4 µs at the fast speed) after a two-period synchroniser. The
+integrators are then released from VCM and VCMI. Codes from 2 µs after release (code 80 onwards at
+the fast speed) are valid. The logic is clocked by the gated clock, so it holds still in
+power-down.
 
 Performance
 -----------
@@ -97,5 +102,6 @@ Limits
 ------
 
 Keep PD high until VDD and CLK are valid. Feed the references and VCM from sources of 50 ohm or
-less. The 9 ns injection delay stretches to about 13.6 ns at the slow corner, which leaves the
-integrators about 36 ns to settle at 20 MHz.
+less. The injection edge is at 9.5 ns at the typical corner, 10.8 ns at the slow corner and 8.9 ns
+at the fast corner (clkgen testbench, schematic), which leaves the integrators 39 to 41 ns to settle
+at 20 MHz.

@@ -72,11 +72,11 @@ yet covered at every corner.
    * - 8
      - The sign-off run did not fit the CI time on two cores.
      - serious
-     - At most 1000 MOSFETs, dc starts from reset with 16 settling clocks, sine has its minutes
-       set, faults aim at short testbenches, and the cost per clock is recorded.
-     - the per-clock cost in the README; CI wall time. The first whole-circuit runs cost about
-       14 s of one thread per clock, so the 1024-code sine record does not fit CI and is listed in
-       signoff/pending
+     - At most 900 MOSFETs, dc starts from reset with at most 30 clocks before its first code, sine
+       has its minutes set, faults aim at short testbenches, and the cost per clock is recorded.
+     - ``make cost`` and the CI wall time and core-minutes in the README. The cost is still about
+       1950 Newton iterations per fast clock against 600 (case 17), so the whole CI run does not
+       fit a 2-core machine yet; this is listed in signoff/pending
    * - 9
      - The power-down budget left out the logic and the clock receiver, 4.6 uA against 5 uA.
      - serious
@@ -135,8 +135,10 @@ yet covered at every corner.
        budgeted, with at most 12 instants a period counting data edges, at most 900 MOSFETs, at
        most 30 clocks before the first recorded code, and solver options kept only where the
        256-code mean holds against reltol 1e-4.
-     - ``make cost`` at each corner and speed (README); ``make solver-check``; sine_tt in CI; the
-       core-minutes that .ci/run prints
+     - ``make cost`` at each corner and speed (README); ``make solver-check``; the core-minutes
+       that .ci/run prints. After three recorded attempts the cost is about 1950 iterations per
+       fast clock at the settings that run through, so the budget is listed in signoff/pending,
+       and sine_tt runs outside CI (``make sine-record``)
    * - 18
      - int1's input transmission gates are 3.0 to 13.6 kOhm between 0.4 and 0.8 V at the slow
        corner. HD3 is -56.4 dBc at 200 kHz, in band, and no row near the band edge sees it.

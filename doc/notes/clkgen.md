@@ -103,3 +103,14 @@ The odd unit controls land at STO + 0.55 ns (8.98 ns at tt), but SUMN closes at 
 ## Instants wider than 0.2 ns
 
 The phase groups of I2, I4, I7, I8 and I9 pass through three or four gates each (the bank-free phase, the bank phase, its complement, and BSEL at I2), and each gate adds about 0.1 ns into 150 fF. Their outputs therefore spread over 0.26 ns (I4) to 0.55 ns (I9), and their internal nets over up to 0.8 ns, while consecutive crossings stay within 0.2 ns. This is open.
+
+## Snapping ramps stopped the whole-modulator runs
+
+The ramps first had a small capacitor from each ramp's output stage back onto the ramp, which
+snapped the ramp through its threshold and kept each instant's edges within 0.2 ns. In the whole
+modulator, with the loose tolerances of the clocked testbenches (reltol 2e-3, xtrtol=3), four of
+twelve dc runs of the first CI attempt stopped with 'timestep too small' (cause unrecorded,
+timestep 1e-21 s), each 3.6 to 4.7 ns or 7.3 to 8.4 ns into a period, where the Q2CLK and STO
+ramps snap. The positive feedback leaves Newton two solutions at a large step. The feedback
+capacitors were removed. The phases then came about 0.3 ns earlier, and the STE ramp resistor was
+lengthened so that STE stays about 1.4 ns after Q1CLK, behind the slowest quant1 decision.

@@ -47,3 +47,40 @@ Two solver levers were tried on that circuit before the clock plan changed:
 The testbench also counts the switching instants of the phases, decisions, unit controls and DOUT
 (crossings of VDD/2 closer than 0.2 ns taken as one). The first cut had 16 of them a period at
 the modulator's ports, before counting the clock generator's internal taps.
+
+## The budget after three attempts
+
+The plan budgets 600 Newton iterations and 3 s of one thread per fast clock at tt. Three recorded
+attempts leave the whole modulator at about 1600 iterations, so the budget is not met. Every figure
+below comes from `make cost` (benches/cost.sp, clocks 8 to 20, +0.5 FS, schematic) at tt and the
+fast speed unless said otherwise, with up to eight runs sharing the machine, which moves the CPU
+seconds by about 20% from run to run while the iteration counts repeat exactly.
+
+| attempt | change | accepted / rejected points | iterations | CPU (s) | result |
+|---|---|---|---|---|---|
+| 1 | first cut, gear, reltol 2e-3 | 504 / 206 | 2582 | about 12 | reference |
+| 1 | first cut, xtrtol=3 | 315 / 122 | 1880 | 8 to 9 | kept as a lever |
+| 1 | first cut, xtrtol=3, reltol 5e-3 | | | | timestep too small at 0.93 us |
+| 2 | new clock plan (clkgen 110 MOSFETs), quant2 without SR latch, logic outputs on clock instants, 790 MOSFETs | 378 / 143 | 1952 | 9.9 | 10 to 11 instants a period at the ports |
+| 2 | the same with xtrtol=3 | 260 / 87 | 1665 | 9.4 | |
+| 2 | xtrtol=3, vntol 100 uV, abstol 10 nA | 260 / 86 | 1625 | 6.7 to 8.9 | kept; also ran through at slow (1431) and fast (1660) |
+| 3 | xtrtol=5 | 204 / 62 | 1250 | 5.9 | timestep too small at the slow corner (0.51 us) |
+| 3 | xtrtol=3, reltol 3e-3 | 221 / 73 | 1454 | 6.9 | not kept: not checked against reltol 1e-4 |
+| 3 | xtrtol=5, reltol 3e-3 | | | | timestep too small at tt (55 ns) |
+| 3 | tmax of a twentieth of the period | | | | timestep too small at 0.65 us |
+| 3 | trapezoidal steps | | | | time reversal in the Icarus shim |
+| 3 | backward Euler (maxord 1) | 574 / 364 | 3153 | 14.9 | twice the cost |
+| 3 | itl4 6, or no node shunts | 260 / 86 | 1625 | | no change |
+
+Fewer instants did not cut the cost in proportion, because each instant of the new plan is a chain
+of three or four gates whose edges follow each other over 0.5 to 1 ns, and the solver holds steps
+of 10 to 30 ps through the whole chain. The time points of one period sit in five busy windows
+(0 to 1.2 ns, 1.5 to 2.6 ns, 3.7 to 4.5 ns, 7.7 to 9.8 ns and 25 to 26.2 ns) of 30 to 55 points
+each, with about 40 points in between. Each attempted point takes 4.7 Newton iterations. Meeting
+the budget needs each window cut to edges that really coincide (within 0.1 ns, so a few gates at
+most from the pad), which the clock generator does not yet do.
+
+Several failures above stopped in the first conversion period after power-down release, when quant2
+strobes a residue that V1 has pulled near VSS while the OTAs start, or in the first period after
+RST_INT falls at the slow corner. The settings kept were the ones that ran through at all three
+corners.
