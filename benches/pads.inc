@@ -31,4 +31,4 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 * xtrtol=1 that ngspice sets for XSPICE devices, because xtrtol=3 stopped a third of the dc runs
 * with 'timestep too small' where the logic takes a strobe. make solver-check compares these
 * options with reltol 1e-4.
-.options method=gear reltol=2e-3 vntol=100u abstol=10n klu rshunt=1e12
+.options method=gear reltol=2e-3 vntol=10u abstol=1n klu rshunt=1e12

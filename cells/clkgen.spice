@@ -24,7 +24,9 @@ XC1 VDD_GATED VSS cap_cmim w=25u l=25u $ local supply for the phase edges
 * Ramp to I2, far-plate residue phase
 * Each ramp is an RC from an earlier edge, cleared by an NMOS while the clock is low. The ramps
 * have no positive feedback, because a snapping ramp stopped whole-modulator runs with 'timestep
-* too small' at the loose tolerances that the clocked testbenches use.
+* too small' at the loose tolerances that the clocked testbenches use. The first inverter after a
+* long ramp carries a small capacitor: unloaded, it crossed half the supply within one 1 ns step
+* at the slow corner and the next step never converged.
 XR1 RSNB RAMP_I2 VSS rppd w=0.5u l=7u $ RSF falls 0.4 ns after RSNB rises
 XC2 RAMP_I2 VSS cap_cmim w=4u l=4u $ with the RSF gate, sets the I2 delay
 XM12 RAMP_I2 RSN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ resets the ramp within 0.1 ns of RSN
@@ -38,6 +40,7 @@ XCW_RSF RSF VSS cparasitic c=8f
 XR2 Q1CLK RAMP_I3 VSS rppd w=0.5u l=47u $ 1.4 ns from Q1CLK, after the slowest quant1 decision
 XC4 RAMP_I3 VSS cap_cmim w=6u l=6u $ with XR2, sets the STE delay
 XM17 RAMP_I3 RSN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets an 80 fF ramp within 0.1 ns
+XCB3 RAMP_I3B VSS cap_cmim w=4u l=4u $ loads the slow inverter so the solver follows its edge
 XM18 RAMP_I3B RAMP_I3 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ threshold just below half the supply
 XM19 RAMP_I3B RAMP_I3 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ threshold just below half the supply
 XM20 STE RAMP_I3B VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ light load
@@ -54,6 +57,7 @@ XM22 RAMP_I4 RSF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 XR4 Q1CLK RAMP_I5 VSS rppd w=0.5u l=58u $ 3.8 ns from Q1CLK, after the DAC kick on the references has settled
 XM23 VSS RAMP_I5 VSS VSS sg13_lv_nmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ gate capacitance, its corner offsets the rppd corner
 XM24 RAMP_I5 RSN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ resets a 200 fF ramp within 0.1 ns
+XCB5 RAMP_I5B VSS cap_cmim w=4u l=4u $ loads the slow inverter so the solver follows its edge
 XM25 RAMP_I5B RAMP_I5 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the Q2CLK driver from a slow ramp
 XM26 RAMP_I5B RAMP_I5 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the Q2CLK driver from a slow ramp
 XM27 Q2CLK RAMP_I5B VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 300 ps fall into 150 fF
@@ -63,6 +67,7 @@ XM28 Q2CLK RAMP_I5B VDD_GATED VDD sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=
 XR5 Q1CLK RAMP_I7 VSS rppd w=0.5u l=70.3u $ 8.1 ns from Q1CLK
 XM29 VSS RAMP_I7 VSS VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ gate capacitance, its corner offsets the rppd corner
 XM30 RAMP_I7 RSF VSS VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ resets a 300 fF ramp within 0.1 ns
+XCB7 RAMP_I7B VSS cap_cmim w=4u l=4u $ loads the slow inverter so the solver follows its edge
 XM31 RAMP_I7B RAMP_I7 VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ threshold just below half the supply
 XM32 RAMP_I7B RAMP_I7 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ threshold just below half the supply
 XM33 STO RAMP_I7B VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ light load

@@ -69,8 +69,9 @@ met or not built are listed, with their reasons, in signoff/pending.
 ## Setting up
 
 The project needs the tools of this machine image: ngspice 45 with the IHP SG13G2 models under
-$PDK_ROOT, Icarus Verilog, Python 3 with the packages in requirements.txt, and `signoff`, the
-sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
+$PDK_ROOT, Icarus Verilog, Yosys (the logic testbench also runs the synthesised gates), Python 3
+with the packages in requirements.txt, and `signoff`, the sign-off command. Only the last line of
+`signoff run`, SIGNOFF PASS, is a sign-off.
 
 Run the main job (install, build, tests, the whole sign-off and the list of open items):
 
@@ -80,4 +81,12 @@ Run the tests alone:
 
     make test
 
-While designing, run one testbench at one corner, for example `make sim-dc CORNER=slow`.
+While designing, run one testbench at one corner, for example `make sim-dc CORNER=slow`. These
+targets run longer jobs outside CI:
+
+| target | what it runs |
+|---|---|
+| `make cost CORNER=tt SPEED=1` | 12 clocks of the dc testbench, printing time points, Newton iterations, CPU seconds and switching instants per clock |
+| `make mosfets` | the MOSFET count of every block of the top level |
+| `make sine-record` | the whole 1024-code sine record at tt (about 80 minutes of one thread) |
+| `make solver-check` | the dc testbench at tt and +0.5 FS against the same record at reltol 1e-4 |

@@ -63,7 +63,7 @@ seconds by about 20% from run to run while the iteration counts repeat exactly.
 | 1 | first cut, xtrtol=3, reltol 5e-3 | | | | timestep too small at 0.93 us |
 | 2 | new clock plan (clkgen 110 MOSFETs), quant2 without SR latch, logic outputs on clock instants, 790 MOSFETs | 378 / 143 | 1952 | 9.9 | 10 to 11 instants a period at the ports |
 | 2 | the same with xtrtol=3 | 260 / 87 | 1665 | 9.4 | |
-| 2 | xtrtol=3, vntol 100 uV, abstol 10 nA | 260 / 86 | 1625 | 6.7 to 8.9 | kept; also ran through at slow (1431) and fast (1660) |
+| 2 | xtrtol=3, vntol 100 uV, abstol 10 nA | 260 / 86 | 1625 | 6.7 to 8.9 | ran through here and at slow (1431) and fast (1660), then stopped four of twelve whole dc runs (below) |
 | 3 | xtrtol=5 | 204 / 62 | 1250 | 5.9 | timestep too small at the slow corner (0.51 us) |
 | 3 | xtrtol=3, reltol 3e-3 | 221 / 73 | 1454 | 6.9 | not kept: not checked against reltol 1e-4 |
 | 3 | xtrtol=5, reltol 3e-3 | | | | timestep too small at tt (55 ns) |
@@ -80,7 +80,16 @@ each, with about 40 points in between. Each attempted point takes 4.7 Newton ite
 the budget needs each window cut to edges that really coincide (within 0.1 ns, so a few gates at
 most from the pad), which the clock generator does not yet do.
 
-Several failures above stopped in the first conversion period after power-down release, when quant2
-strobes a residue that V1 has pulled near VSS while the OTAs start, or in the first period after
-RST_INT falls at the slow corner. The settings kept were the ones that ran through at all three
-corners.
+## xtrtol=3 does not run through
+
+With xtrtol=3, vntol 100 uV and abstol 10 nA, the first CI attempt on the new circuit stopped four
+of its twelve dc runs with 'timestep too small' (cause unrecorded, timestep about 1e-21 s): tt at
++0.5 FS after 1.66 us, slow at -0.5 and 0 FS after 0.61 and 0.66 us, and tt at the slow speed
+after 5.6 us. Every stop, there and in the cost runs above, fell 3.6 to 5.2 ns or 6.0 to 8.4 ns
+into a period, where quant2's decisions and STO reach the logic through its bridges. The last
+accepted step before a stop was about 1 ns long and ended inside an edge. Removing the snapping
+feedback of the clkgen ramps did not help, and neither did a 0.5 ns step limit. The same three
+failing cases (slow at -0.5 and 0 FS, tt at the slow speed, 45 clocks each) all ran through at
+xtrtol=1 with vntol 100 uV and abstol 10 nA, so those are the settings of the testbenches. The
+known trap fits: Icarus behind d_cosim cannot step back, and a looser truncation tolerance rejects
+more steps just after the logic has taken an event.
