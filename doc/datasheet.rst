@@ -69,8 +69,8 @@ Operation
 
 Within each clock period every branch leaves its summing node at the rising edge and quant1 decides
 on the second integrator. The logic takes the even code at about 1.7 ns, quant2 decides on the
-residue from about 3.9 ns, the logic takes the odd code at about 8.2 ns, and every branch injects at
-about 9.2 ns. The integrators then settle until the next rising edge. The slow speed keeps the same
+residue from about 3.9 ns, the logic takes the odd code at about 7.9 ns, and every branch injects at
+about 8.8 ns. The integrators then settle until the next rising edge. The slow speed keeps the same
 absolute delays. The clock edges and the logic's outputs are grouped into eight switching instants
 a period, so that a transistor-level simulation stays affordable. These times come from the cost
 testbench at the typical corner, on the schematic.
@@ -93,15 +93,16 @@ Performance
 -----------
 
 The measured figures, each with the run that made it, are in the Results section of the README.
-At the typical corner the modulator draws about 1.09 mW at the fast speed. The in-band sampled
-noise is estimated at 48.6 µV rms at 105 C from .noise runs, and the power-down current is about
-4.05 µA at the fast corner, of which 1.8 µA is an estimate of the logic leakage. No SNDR has yet been
-measured on transistors, because the 1024-code record needs more than two hours of simulation.
+At the typical corner the modulator draws about 1.07 mW at the fast speed (dc testbench at -0.5 and
+0 FS, schematic). The in-band sampled noise is estimated at 48.6 µV rms at 105 C from .noise runs,
+and the power-down current is about 3.69 µA at the fast corner, of which 1.8 µA is an estimate of
+the logic leakage. No SNDR has yet been measured on transistors: the 1024-code record is run by
+``make sine-record`` outside CI, and no such run has finished with the present circuit.
 
 Limits
 ------
 
 Keep PD high until VDD and CLK are valid. Feed the references and VCM from sources of 50 ohm or
-less. The injection edge is at 9.5 ns at the typical corner, 10.8 ns at the slow corner and 8.9 ns
-at the fast corner (clkgen testbench, schematic), which leaves the integrators 39 to 41 ns to settle
-at 20 MHz.
+less. The injection edge is at 9.1 ns at the typical corner, 10.5 ns at the slow corner and 8.6 ns
+at the fast corner (clkgen testbench into its 150 fF phase loads, schematic), which leaves the
+integrators 39.5 to 41.4 ns to settle at 20 MHz.

@@ -75,7 +75,7 @@ yet covered at every corner.
      - At most 900 MOSFETs, dc starts from reset with at most 30 clocks before its first code, sine
        has its minutes set, faults aim at short testbenches, and the cost per clock is recorded.
      - ``make cost`` and the CI wall time and core-minutes in the README. The cost is still about
-       1950 Newton iterations per fast clock against 600 (case 17), so the whole CI run does not
+       1675 Newton iterations per fast clock against 600 (case 17), so the whole CI run does not
        fit a 2-core machine yet; this is listed in signoff/pending
    * - 9
      - The power-down budget left out the logic and the clock receiver, 4.6 uA against 5 uA.
@@ -136,7 +136,7 @@ yet covered at every corner.
        most 30 clocks before the first recorded code, and solver options kept only where the
        256-code mean holds against reltol 1e-4.
      - ``make cost`` at each corner and speed (README); ``make solver-check``; the core-minutes
-       that .ci/run prints. After three recorded attempts the cost is about 1950 iterations per
+       that .ci/run prints. After three recorded attempts the cost is about 1675 iterations per
        fast clock at the settings that run through, so the budget is listed in signoff/pending,
        and sine_tt runs outside CI (``make sine-record``)
    * - 18

@@ -32,39 +32,79 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (85 minutes on 8 cores),
-which runs `signoff run signoff/quotameter.toml`, on schematics: transistors with junction areas and estimated wire loads, no extraction.
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). Rows not
-met or not built are listed, with their reasons, in signoff/pending.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0c88183
+(2414 s of wall time on 8 cores, 214.9 core-minutes as .ci/run printed them), which runs `signoff run signoff/quotameter.toml` on schematics: transistors with
+junction areas and estimated wire loads, no extraction. The corners are tt (1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). Rows not met or not built are listed, with their
+reasons, in signoff/pending. "stopped" marks a run that ngspice ended with 'timestep too small'
+at the clock generator's STO ramp (doc/notes/simulation_cost.md).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | 0.00, 0.00, 0.00 | 0.45, 0.00, run stopped (timestep too small) | 0.45, 0.00, 0.45 |
-| dc_slow, +0.5 FS at the slow speed (mV) | 2 | 0.00 | 1.34 | 0.89 |
-| power_fast, power_slow (mW) | 2.5, 0.7 | 1.09, 0.31 | | |
-| wake, codes 80-207 against 208-335 (mV) | 3 | 0.00 | 0.89 | 0.89 |
-| wake_settled, codes 208-335 against the input (mV) | 3 | 0.00 | 1.79 | 0.89 |
-| powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 4.05 (2.25 + 1.8) |
+| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | 0.45, 0.00, stopped | stopped, stopped, stopped | 0.45, 0.00, 0.45 |
+| dc_slow, +0.5 FS at the slow speed (mV) | 2 | stopped | stopped | stopped |
+| power_fast, power_slow (mW) | 2.5, 0.7 | both rows' runs stopped; the tt runs at -0.5 and 0 FS drew 1.07 mW at the fast speed | | |
+| wake, codes 80-207 against 208-335 after the second release (mV) | 3 | 0.89 | stopped | 0.89 |
+| wake_settled, codes 208-335 against the input (mV) | 3 | 0.00 | stopped | 0.00 |
+| powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 3.69 (1.89 + 1.8) |
 | sampled_noise, .noise estimate (uV rms in band) | 60 | | | 48.6 |
 | ota1_phase_margin / cm (deg) | 60 / 45 | 100.2 / 90.1 | 103.8 / 95.2 | 89.2 / 86.4 |
-| OTA1 tail Vsd (V) | 0.1 at slow | 0.44 | 0.32 | 0.58 |
-| ota2_phase_margin / cm (deg) | 45 / 45 | 93.9 / 62.9 | 106.9 / 69.6 | 88.3 / 65.9 |
+| ota2_phase_margin / cm (deg) | 45 / 45 | 93.9 / 62.9 | 106.9 / 69.5 | 88.3 / 65.8 |
 | bias_startup (us) | 1 | 0.134 | 0.170 | 0.112 |
 | logic_bench, logic_reset (count) | 0, 0 | 0, 0 | | |
 | near-plate and overlap violations of clkgen (count) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | quant1 and quant2 wrong decisions (count) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | logic through d_cosim, wrong unit controls and codes (count) | 0 | 0 | 0 | 0 |
-| sine_tt (dB) | 66 | not measured: the record does not fit CI | | |
+| sine_tt (dB) | 66 | not run in CI (`make sine-record`) | | |
 | model rows, flow rows | | not built yet | | |
 
+The dc runs that finished also print the peak swing of each integrator output from VCM, per side:
+V1 0.14 to 0.16 V and V2 0.22 to 0.32 V at +-0.5 FS (tt and fast). Before the second release of
+the wake testbench both integrator outputs sit within 0.2 mV of VSS.
+
+That run's verdict was SIGNOFF FAIL, because the rows of the runs that stopped (dc_fast, dc_slow,
+power_fast, power_slow, wake, wake_settled) were not yet in signoff/pending. They were added
+afterwards with no change to a circuit, testbench or configuration; the stops repeat to the time
+point, so the same run should now end SIGNOFF OPEN, but CI was not run again. The 214.9
+core-minutes cover runs that stopped early and leave out the sine record, so a run in which every
+clocked testbench finishes would need about 400 core-minutes, twice the budget that lets a 2-core
+machine finish within CI's 120 minutes.
 
 ## Design figures
 
-| item | value |
+The modulator holds 790 MOSFETs against a budget of 900 (`make mosfets`, counted through the
+hierarchy of cells/):
+
+| block | MOSFETs |
 |---|---|
-| MOSFETs in the whole modulator | 936 (clkgen 172, quant1 and quant2 322, int2 with OTA2 196, int1 with OTA1 110, residue 59, drivers 56, bias 20, ladder 1) |
-| cost of one fast-speed clock period, whole modulator at tt | about 14 s of one thread, 400 to 650 accepted time points (gear, reltol 2e-3, KLU; runs of benches/sine.sp to 3.6 us and of benches/dc.sp, schematic) |
-| ideal DVOE loop, -3 dBFS near the band edge, 12288 codes | 75 dB SQNR (quotameter/loop.py, model with every error at zero); the reference paper reports 62.08 dB for a 3-bit Q2 and a 9 dB gain, given as context only |
+| int2 with OTA2 | 196 |
+| quant1 | 147 |
+| clkgen | 110 |
+| int1 with OTA1 | 110 |
+| quant2 | 91 |
+| residue | 59 |
+| drivers | 56 |
+| bias | 20 |
+| ladder | 1 |
+
+The cost of one clock period of the whole modulator comes from `make cost` (12 clocks of the dc
+testbench at +0.5 FS, schematic, gear, reltol 2e-3, vntol 10 uV, abstol 1 nA, xtrtol 1). The run
+below shared the machine with a CI run, which inflates the CPU seconds by up to about 20%; the
+time points and iterations repeat exactly from run to run.
+
+| corner, speed | accepted / rejected points | Newton iterations | CPU (s of one thread) | switching instants |
+|---|---|---|---|---|
+| tt, fast | 356 / 129 | 1675 | 8.8 | 9 |
+| budget | | 600 | 3 (fast), 4 (slow) | 12 |
+
+The other corners and the slow speed were not run with `make cost` after the last circuit change.
+The budget is missed after three recorded attempts (doc/notes/simulation_cost.md), so the whole
+1024-code sine record runs outside CI (`make sine-record`) and sine_tt is listed in
+signoff/pending.
+
+The ideal DVOE loop (quotameter/loop.py, every error at zero) gives 74.0 dB SQNR for a -3 dBFS
+tone in bin 157 of a 12288-point FFT at 40 MS/s (tests/test_loop.py). The reference paper, "Oversampling Enhancement in Sigma Delta Modulators", reports 62.08 dB
+for a 3-bit Q2 and a 9 dB gain, quoted as context only.
 
 ## Setting up
 

@@ -114,3 +114,16 @@ timestep 1e-21 s), each 3.6 to 4.7 ns or 7.3 to 8.4 ns into a period, where the 
 ramps snap. The positive feedback leaves Newton two solutions at a large step. The feedback
 capacitors were removed. The phases then came about 0.3 ns earlier, and the STE ramp resistor was
 lengthened so that STE stays about 1.4 ns after Q1CLK, behind the slowest quant1 decision.
+
+## Unloaded inverters after the long ramps
+
+Without the feedback capacitors, every clocked testbench at the slow corner still stopped 7.3 to
+7.5 ns into a period. The inverter after the STO ramp drives only two gates, and at the slow corner
+its output crossed half the supply within one 1 ns solver step, after which ngspice could not
+converge. A 24 fF cap_cmim now loads the inverters after the STE, Q2CLK and STO ramps. The phases
+moved by about 0.1 to 0.2 ns (STE 1.80, Q2CLK 4.06, STO 8.11 ns, injection 9.12 ns at tt;
+injection 10.52 ns at slow and 8.63 ns at fast, clkgen testbench), and every order, overlap and
+near-plate check still reads 0 at all three corners. The capacitors ran the stopped case through,
+but in the next CI run seven of the twelve dc runs stopped again, 7.3 to 8.3 ns into a period,
+about 1 ns before STO, at every corner and most often at the slow one. This is open and listed in
+signoff/pending.

@@ -90,6 +90,29 @@ into a period, where quant2's decisions and STO reach the logic through its brid
 accepted step before a stop was about 1 ns long and ended inside an edge. Removing the snapping
 feedback of the clkgen ramps did not help, and neither did a 0.5 ns step limit. The same three
 failing cases (slow at -0.5 and 0 FS, tt at the slow speed, 45 clocks each) all ran through at
-xtrtol=1 with vntol 100 uV and abstol 10 nA, so those are the settings of the testbenches. The
-known trap fits: Icarus behind d_cosim cannot step back, and a looser truncation tolerance rejects
-more steps just after the logic has taken an event.
+xtrtol=1 with vntol 100 uV and abstol 10 nA.
+
+## The slow corner at xtrtol=1
+
+The second CI attempt, at xtrtol=1, vntol 100 uV and abstol 10 nA, still stopped four of the five
+clocked runs at the slow corner (dc at -0.5 and +0.5 FS, dc at the slow speed, wake), each 7.3 to
+7.5 ns into a period, while tt and fast ran through. The stops repeat to the time point, so they
+are not random: the dc run at +0.5 FS and the wake run, which share their first 12 clocks, both
+stopped at 607.543 ns. A run saving every node showed why. The first inverter after the STO ramp
+has almost no load, and at the slow corner its output fell from 0.99 V to 0.70 V within one
+accepted 1 ns step. The next step, with STO starting to rise into the logic's bridge, never
+converged at any size. Each of three changes ran that case through: a 24 fF capacitor on the
+inverters after the STE, Q2CLK and STO ramps, vntol 10 uV with abstol 1 nA, or reltol 1e-3. The
+capacitors and the tighter vntol and abstol are kept together. They only moved the stops: in the
+third CI attempt seven of the twelve dc runs and the slow-corner wake run stopped 7.3 to 8.3 ns
+into a period, all four at the slow corner (after 0.76, 1.61, 1.91 and 5.21 us), tt at +0.5 FS
+after 6.61 us, and the slow-speed runs at tt and fast after 32.8 and 20.0 us. The rows that these
+runs carry are listed in signoff/pending until the STO ramp is redrawn. A shorter STO ramp started
+from Q2CLK (rppd 35 um, STO at 7.96 ns at tt) was tried on the three stopped slow-corner cases
+outside the project: the runs at -0.5 and 0 FS then ran through 34 and 40 clocks, but the run at
++0.5 FS stopped in its first period after release, 1.8 ns into it. The stops follow small changes
+of the phase timing, so the next step is to find which device's evaluation fails to converge there
+(a run that saves every node and every device current at the stop) rather than to move edges.
+
+A Verilator build of the logic for d_cosim (ngspice's vlnggen) was also tried, to rule out the
+Icarus shim. It stopped with 'timestep too small' at 26 ns, in power-down, and was dropped.
