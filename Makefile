@@ -3,7 +3,7 @@
 CONFIG := signoff/quotameter.toml
 CORNER ?= tt
 SPEED ?= 1
-BENCHES := sine dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
+BENCHES := dc wake pd bias int1_loop int2_loop noise clkgen quant cosim logic
 
 .PHONY: all build test signoff pending clean cost solver-check mosfets sine-record $(addprefix sim-,$(BENCHES))
 

@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from quotameter.cost import crossing_times as crossings  # noqa: E402
+from quotameter.cost import INSTANT_GAP as GAP, crossing_times as crossings  # noqa: E402
 
 CELL = "clkgen"
 INSTANCE = "xcg"
 INPUTS = {"clk", "pd", "vdd", "vss"}
-GAP = 0.2e-9
 
 
 def read_raw(path):
