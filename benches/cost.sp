@@ -5,7 +5,6 @@ quotameter simulation cost per clock
 * window: clocks 8 to 20, release before clock 1
 .csparam tfirst={8*tclk}
 .csparam tlast={20*tclk}
-.csparam tmax={tclk/50}
 
 VXP xp_s 0 {vcm + 0.2*vin_fs}
 VXN xn_s 0 {vcm - 0.2*vin_fs}

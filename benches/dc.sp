@@ -4,7 +4,6 @@ quotameter DC accuracy and power
 * record: 256 codes from clock 30, release before clock 1
 .csparam tstart={30*tclk}
 .csparam tstop={(30+128+1)*tclk}
-.csparam tmax={tclk/50}
 
 VXP xp_s 0 {vcm + 0.2*vin_fs}
 VXN xn_s 0 {vcm - 0.2*vin_fs}

@@ -3,7 +3,6 @@ quotameter DC accuracy at tight tolerances
 
 * record: 256 codes from clock 30, release before clock 1, as in the dc testbench
 .csparam tstop={(30+128+1)*tclk}
-.csparam tmax={tclk/50}
 
 VXP xp_s 0 {vcm + 0.2*vin_fs}
 VXN xn_s 0 {vcm - 0.2*vin_fs}

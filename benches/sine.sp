@@ -6,7 +6,6 @@ quotameter sine record at the fast speed
 .param ftone={13/(512*tclk)}
 .param amp={0.2*10**(-3/20)}
 .csparam tstop={(30+512+1)*tclk}
-.csparam tmax={tclk/50}
 
 VXP xp_s 0 SIN({vcm} {amp} {ftone})
 VXN xn_s 0 SIN({vcm} {-amp} {ftone})

@@ -6,7 +6,6 @@ quotameter wake-up between bursts
 * release before clock 1, power-down from clock 21 to clock 25, then 336 codes from clock 25
 .csparam tlast={24.75*tclk-1n}
 .csparam tstop={(25+168+1)*tclk}
-.csparam tmax={tclk/50}
 
 VXP xp_s 0 {vcm + 0.2*vin_fs}
 VXN xn_s 0 {vcm - 0.2*vin_fs}

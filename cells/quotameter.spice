@@ -38,7 +38,8 @@ XDRV LU1 LU2 LU3 LU4 LU5 LU6 LU7 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UN1 UN2 UN3 UN4 UN5
 * DVOE logic in Icarus, clocked by the gated clock
 * The bridge and d_cosim delays put every logic output 0.55 ns after its strobe, on an instant that
 * the clock phases already make. They are estimates until the flow's timing report sets them. The
-* first node of each d_cosim vector is its most significant bit.
+* first node of each d_cosim vector is its most significant bit. The testbenches limit the time
+* step to the d_cosim delay, so change both together.
 AIN [Q1CLK PD STE STO E1 E2 E3 E4 E5 E6 E7 O1 O2 O3 O4 O5 O6 O7]
 + [DCLK DPD DSTE DSTO DE1 DE2 DE3 DE4 DE5 DE6 DE7 DO1 DO2 DO3 DO4 DO5 DO6 DO7] logic_in
 ALOGIC [DO7 DO6 DO5 DO4 DO3 DO2 DO1 DE7 DE6 DE5 DE4 DE3 DE2 DE1 DSTO DSTE DPD DCLK]

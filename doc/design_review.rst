@@ -196,3 +196,11 @@ yet covered at every corner.
      - minor
      - Print the disturbance left at the strobe, and mend it where it costs margin.
      - open: listed in signoff/pending
+   * - 26
+     - Seven of the twelve dc runs and the slow-corner wake run stopped with 'timestep too small'
+       7.3 to 8.3 ns into a period, near STO, so their rows had no figure.
+     - serious
+     - The whole-modulator testbenches limit the time step to the d_cosim delay (0.4 ns), so
+       d_cosim never has to cut a step short after a logic input. The runs that isolate the cause
+       are in the design notes, 'Solver stops at STO'.
+     - dc_fast, dc_slow, power_fast, power_slow, wake and wake_settled at every corner in CI

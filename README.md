@@ -32,20 +32,23 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0c88183
-(2414 s of wall time on 8 cores, 214.9 core-minutes as .ci/run printed them), which runs `signoff run signoff/quotameter.toml` on schematics: transistors with
-junction areas and estimated wire loads, no extraction. The corners are tt (1.2 V, 27 C), slow
-(ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). Rows not met or not built are listed, with their
-reasons, in signoff/pending. "stopped" marks a run that ngspice ended with 'timestep too small'
-at the clock generator's STO ramp (doc/notes/simulation_cost.md).
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CI_COMMIT
+(CI_WALL s of wall time on 8 cores, CI_CPU core-minutes as .ci/run printed them), which runs `signoff run
+signoff/quotameter.toml` on schematics: transistors with junction areas and estimated wire loads,
+no extraction. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V,
+105 C). Rows not met or not built are listed, with their reasons, in signoff/pending. "stopped"
+marks a run that ngspice ended with 'timestep too small' near STO (design notes, 'Solver stops at
+STO'); the whole-modulator testbenches limit the time step to 0.4 ns, which ended that stop in
+all but two of the fifteen clocked runs.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | 0.45, 0.00, stopped | stopped, stopped, stopped | 0.45, 0.00, 0.45 |
-| dc_slow, +0.5 FS at the slow speed (mV) | 2 | stopped | stopped | stopped |
-| power_fast, power_slow (mW) | 2.5, 0.7 | both rows' runs stopped; the tt runs at -0.5 and 0 FS drew 1.07 mW at the fast speed | | |
-| wake, codes 80-207 against 208-335 after the second release (mV) | 3 | 0.89 | stopped | 0.89 |
-| wake_settled, codes 208-335 against the input (mV) | 3 | 0.00 | stopped | 0.00 |
+| dc_fast, error of the 256-code mean at -0.5, 0, +0.5 FS (mV) | 2 | 0.00, 0.00, 0.45 | 2.23, 0.00, 2.23 (missed) | 0.45, 0.00, 0.45 |
+| dc_slow, +0.5 FS at the slow speed (mV) | 2 | stopped | 4.46 (missed) | 0.45 |
+| power_fast (mW) | 2.5 | 1.07 | | |
+| power_slow (mW) | 0.7 | stopped (its run is dc_slow's) | | |
+| wake, codes 80-207 against 208-335 after the second release (mV) | 3 | stopped | 0.89 | 0.89 |
+| wake_settled, codes 208-335 against the input (mV) | 3 | stopped | 1.79 | 0.00 |
 | powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 3.69 (1.89 + 1.8) |
 | sampled_noise, .noise estimate (uV rms in band) | 60 | | | 48.6 |
 | ota1_phase_margin / cm (deg) | 60 / 45 | 100.2 / 90.1 | 103.8 / 95.2 | 89.2 / 86.4 |
@@ -58,17 +61,11 @@ at the clock generator's STO ramp (doc/notes/simulation_cost.md).
 | sine_tt (dB) | 66 | not run in CI (`make sine-record`) | | |
 | model rows, flow rows | | not built yet | | |
 
-The dc runs that finished also print the peak swing of each integrator output from VCM, per side:
-V1 0.14 to 0.16 V and V2 0.22 to 0.32 V at +-0.5 FS (tt and fast). Before the second release of
+The dc runs at the slow corner miss dc_fast at +-0.5 FS by 0.23 mV, a gain error of about 1.1%
+that tt and fast do not show, and dc_slow there reads 4.46 mV; the slow-corner phase timing is
+still to be closed. The dc runs also
+print the peak swing of each integrator output from VCM, per side. Before the second release of
 the wake testbench both integrator outputs sit within 0.2 mV of VSS.
-
-That run's verdict was SIGNOFF FAIL, because the rows of the runs that stopped (dc_fast, dc_slow,
-power_fast, power_slow, wake, wake_settled) were not yet in signoff/pending. They were added
-afterwards with no change to a circuit, testbench or configuration; the stops repeat to the time
-point, so the same run should now end SIGNOFF OPEN, but CI was not run again. The 214.9
-core-minutes cover runs that stopped early and leave out the sine record, so a run in which every
-clocked testbench finishes would need about 400 core-minutes, twice the budget that lets a 2-core
-machine finish within CI's 120 minutes.
 
 ## Design figures
 
@@ -88,19 +85,21 @@ hierarchy of cells/):
 | ladder | 1 |
 
 The cost of one clock period of the whole modulator comes from `make cost` (12 clocks of the dc
-testbench at +0.5 FS, schematic, gear, reltol 2e-3, vntol 10 uV, abstol 1 nA, xtrtol 1). The run
-below shared the machine with a CI run, which inflates the CPU seconds by up to about 20%; the
-time points and iterations repeat exactly from run to run.
+testbench at +0.5 FS, schematic, gear, reltol 2e-3, vntol 10 uV, abstol 1 nA, xtrtol 1, time step
+at most 0.4 ns). These runs shared the machine with eight other ngspice runs, which inflates the
+CPU seconds by up to about 20%; the time points and iterations repeat exactly from run to run.
 
 | corner, speed | accepted / rejected points | Newton iterations | CPU (s of one thread) | switching instants |
 |---|---|---|---|---|
-| tt, fast | 356 / 129 | 1675 | 8.8 | 9 |
+| tt, fast | 411 / 125 | 1766 | 7.0 | 9 |
+| tt, slow | 1286 / 126 | 3520 | 14.4 | 9 |
 | budget | | 600 | 3 (fast), 4 (slow) | 12 |
 
-The other corners and the slow speed were not run with `make cost` after the last circuit change.
-The budget is missed after three recorded attempts (doc/notes/simulation_cost.md), so the whole
+The slow and fast corners were not run with `make cost` after the last change. The budget is
+missed after three recorded attempts (design notes, 'Whole-modulator simulation cost'), so the whole
 1024-code sine record runs outside CI (`make sine-record`) and sine_tt is listed in
-signoff/pending.
+signoff/pending. The 0.4 ns step limit, which the stops at STO called for, doubles the cost of a
+slow clock, whose 400 ns period is mostly quiet.
 
 The ideal DVOE loop (quotameter/loop.py, every error at zero) gives 74.0 dB SQNR for a -3 dBFS
 tone in bin 157 of a 12288-point FFT at 40 MS/s (tests/test_loop.py). The reference paper, "Oversampling Enhancement in Sigma Delta Modulators", reports 62.08 dB
@@ -128,5 +127,5 @@ targets run longer jobs outside CI:
 |---|---|
 | `make cost CORNER=tt SPEED=1` | 12 clocks of the dc testbench, printing time points, Newton iterations, CPU seconds and switching instants per clock |
 | `make mosfets` | the MOSFET count of every block of the top level |
-| `make sine-record` | the whole 1024-code sine record at tt (about 80 minutes of one thread) |
+| `make sine-record` | the whole 1024-code sine record at tt (about 65 minutes of one thread) |
 | `make solver-check` | the dc testbench at tt and +0.5 FS against the same record at reltol 1e-4 |

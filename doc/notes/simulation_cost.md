@@ -116,3 +116,19 @@ of the phase timing, so the next step is to find which device's evaluation fails
 
 A Verilator build of the logic for d_cosim (ngspice's vlnggen) was also tried, to rule out the
 Icarus shim. It stopped with 'timestep too small' at 26 ns, in power-down, and was dropped.
+
+## The step limit and its price
+
+The stops at STO went away in most runs once the time step was limited to the d_cosim delay of
+0.4 ns (design notes, 'Solver stops at STO'). `make cost` at tt with that limit, on a machine
+shared with eight other ngspice runs:
+
+| speed | accepted / rejected points | Newton iterations | CPU (s of one thread) |
+|---|---|---|---|
+| fast | 411 / 125 | 1766 | 7.0 |
+| slow | 1286 / 126 | 3520 | 14.4 |
+
+Before the limit the same testbench gave 356 / 129 points, 1675 iterations and 6.3 s at the fast
+speed (unshared), and 381 / 128 points, 1740 iterations and 6.0 s at the slow speed. The limit
+fills the quiet 390 ns of a slow period with points, so the slow speed now costs more than twice
+its 4 s budget. The three dc runs at the slow speed take about 35 minutes each.
