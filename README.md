@@ -32,8 +32,8 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CI_COMMIT
-(CI_WALL s of wall time on 8 cores, CI_CPU core-minutes as .ci/run printed them), which runs `signoff run
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit a6be87f
+(3193 s of wall time on 8 cores, 297.2 core-minutes as .ci/run printed them), which runs `signoff run
 signoff/quotameter.toml` on schematics: transistors with junction areas and estimated wire loads,
 no extraction. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V,
 105 C). Rows not met or not built are listed, with their reasons, in signoff/pending. "stopped"
@@ -63,7 +63,9 @@ all but two of the fifteen clocked runs.
 
 The dc runs at the slow corner miss dc_fast at +-0.5 FS by 0.23 mV, a gain error of about 1.1%
 that tt and fast do not show, and dc_slow there reads 4.46 mV; the slow-corner phase timing is
-still to be closed. The dc runs also
+still to be closed. The run took 53 minutes on 8 cores and 297 core-minutes, above the 45 minutes
+and 200 core-minutes of the plan: the three dc runs at the slow speed cost about 14 s of one thread
+a clock since the step limit. The dc runs also
 print the peak swing of each integrator output from VCM, per side. Before the second release of
 the wake testbench both integrator outputs sit within 0.2 mV of VSS.
 
