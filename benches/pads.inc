@@ -38,6 +38,7 @@ XDUT vdd 0 xp xn vrefp vrefn vcm clk speed pd dout0 dout1 dout2 quotameter
 * unrecorded, about 1e-21 s) 7.3 to 8.3 ns into a period, near STO. They ran through with the step
 * limited to about the d_cosim delay (0.3, 0.4 and 0.45 ns were tried), and with STO kept from
 * the logic. d_cosim cannot abandon a time step and cuts short any step that ends more than its
-* delay after a logic input; a limit at the delay means it never has to (design notes, 'Solver
-* stops at STO'). Change it together with the d_cosim delay of the top level.
+* delay after a logic input; a limit at the delay should spare it that, though two runs still
+* stop (design notes, 'Solver stops at STO'). Change it together with the d_cosim delay of the
+* top level.
 .csparam tmax=0.4n

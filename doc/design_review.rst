@@ -203,4 +203,6 @@ yet covered at every corner.
      - The whole-modulator testbenches limit the time step to the d_cosim delay (0.4 ns), so
        d_cosim never has to cut a step short after a logic input. The runs that isolate the cause
        are in the design notes, 'Solver stops at STO'.
-     - dc_fast, dc_slow, power_fast, power_slow, wake and wake_settled at every corner in CI
+     - dc_fast, dc_slow, power_fast, power_slow, wake and wake_settled at every corner in CI;
+       open for the wake run at tt and the dc run at tt and the slow speed, which still stop and
+       are listed in signoff/pending
