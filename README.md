@@ -97,7 +97,8 @@ CPU seconds by up to about 20%; the time points and iterations repeat exactly fr
 | tt, slow | 1286 / 126 | 3520 | 14.4 | 9 |
 | budget | | 600 | 3 (fast), 4 (slow) | 12 |
 
-The slow and fast corners were not run with `make cost` after the last change. The budget is
+`make cost` was not run at the slow and fast corners on this tree; on a variant with bridge delays
+of 0.45 and 0.05 ns they cost within 2% of tt (design notes, 'Whole-modulator simulation cost'). The budget is
 missed after three recorded attempts (design notes, 'Whole-modulator simulation cost'), so the whole
 1024-code sine record runs outside CI (`make sine-record`) and sine_tt is listed in
 signoff/pending. The 0.4 ns step limit, which the stops at STO called for, doubles the cost of a

@@ -132,3 +132,34 @@ Before the limit the same testbench gave 356 / 129 points, 1675 iterations and 6
 speed (unshared), and 381 / 128 points, 1740 iterations and 6.0 s at the slow speed. The limit
 fills the quiet 390 ns of a slow period with points, so the slow speed now costs more than twice
 its 4 s budget. The three dc runs at the slow speed take about 35 minutes each.
+
+## Tolerances under the step limit, and the step window
+
+With the stops at STO understood as the bridge taking STO's edge in a long step (design notes,
+'Solver stops at STO'), the solver levers were tried again. These are per clock of the cost
+testbench at tt and the fast speed, with the 0.4 ns limit, a d_cosim delay of 0.45 ns and bridge
+input delays of 0.05 ns, on a machine shared with up to nine other runs:
+
+| xtrtol | reltol | accepted / rejected points | Newton iterations | CPU (s) |
+|---|---|---|---|---|
+| 1 | 2e-3 | 411 / 127 | 1773 | 6.5 |
+| 3 | 2e-3 | 298 / 73 | 1419 | 5.0 |
+| 5 | 2e-3 | 250 / 54 | 1170 | 4.4 |
+| 10 | 2e-3 | 207 / 27 | 888 | 3.4 |
+| 20 | 2e-3 | 181 / 10 | 800 | 2.9 |
+| 10 | 5e-3 | 176 / 8 | 715 | 2.6 |
+
+At xtrtol 1 the slow and fast corners cost the same as tt to within 2% (1743 and 1748 iterations
+at the fast speed, 3502 and 3526 at the slow speed). The larger xtrtol comes near the budget, but it
+stopped both long runs tried with it and it damps the regeneration of quant2's latches, so that
+their decisions wait for the next edge; reltol 5e-3 alone stopped a run too. Neither is kept.
+
+With the top level's own bridge delays (0.4 and 0.1 ns) the 0.4 ns limit was then replaced by
+breakpoints every 0.3 ns from 3.0 to 9.9 ns of each period, where Q2CLK, the quant2 decisions and
+STO fall. The fast speed cost the same (1773 iterations a clock); the slow speed fell from 3512 to
+1805 iterations a clock, since its 390 quiet nanoseconds no longer filled with points. A window
+over the whole of the active part of the period, 0 to 20 ns after each clock edge (tried with the
+0.45 and 0.05 ns bridge delays), cost 2334 iterations a fast clock, because each breakpoint cuts
+the next step to a tenth and resets the integration order. The short window let three of the
+twelve dc runs stop on a clock edge (design notes, 'Solver stops at STO'), so the 0.4 ns limit
+stays, and the cost is as in the README's table.

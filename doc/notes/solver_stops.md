@@ -62,8 +62,60 @@ which stopped at 27.6076 us, 7.6 ns into a period. On the wake case, run to 2 us
 | limit 0.4 ns, d_cosim delay 0.45 ns and bridge input delays 0.05 ns (the same 0.55 ns from strobe to unit control) | ran 2 us |
 
 A step exactly as long as the d_cosim delay may still end a hair beyond it in floating point, so the
-limit should lie strictly below the delay. The last row keeps the logic's timing and the cost, and is the next
-change to make; it was not run on the whole set of testbenches, so it is not taken here.
+limit should lie strictly below the delay. The last row keeps the logic's timing and the cost; on
+another testbench it stopped in turn (first row of the next table), so it is not taken.
+
+## Further runs
+
+These runs are ngspice runs of testbench decks written by `signoff sim`, changed by hand in one way
+each, on the schematic. Where a cost is given it is from the cost testbench (12 clocks at tt),
+per clock, on a machine shared with up to nine other runs.
+
+| change | result |
+|---|---|
+| d_cosim delay 0.45 ns, bridge input delays 0.05 ns, limit 0.4 ns | the wake run at tt and the dc run at the slow corner, +0.5 FS, ran through (1.79 mV); the dc run at tt, +0.5 FS, stopped at 6.65762 us, 7.6 ns into a period |
+| the same, and STO masked inside the logic from 6.64 us (a copy of the Icarus wrapper) | stopped at 6.65762 us, the same time point |
+| the same, xtrtol 10 | 888 Newton iterations and 3.4 s a clock, but the wake run at tt stopped at 8.10404 us (4.0 ns into a period) and the dc run at the slow corner at 6.70869 us |
+| the same, xtrtol 10 and reltol 5e-3 | 715 iterations and 2.6 s a clock, not run further |
+| the same, reltol 5e-3 at xtrtol 1 | the dc run at tt, +0.5 FS, stopped at 2.25387 us, 3.9 ns into a period |
+| no limit, a d_buffer of 0.3 ns on DCLK, DPD, DSTE and DSTO driving nothing | the same time points as without it: an event on a node that drives no analog output adds no time point |
+| no limit, that d_buffer driving a dac_bridge | the dc run at the slow corner, +0.5 FS, stopped at 1.2579 us |
+| no limit, a dac_bridge with 0.3 ns ramps on DCLK, DPD, DSTE and DSTO | stopped at 0.357878 us |
+| no limit, breakpoints every 0.3 ns from 6.0 to 9.9 ns of each period | 1740 iterations a fast clock and 1781 a slow clock; four runs that had stopped under other settings (dc at tt and at the slow corner, +0.5 FS, dc at tt and the slow speed, wake at tt) were stopped by hand after 10 to 20 minutes, none having stopped |
+| no limit, breakpoints every 0.3 ns from 3.0 to 9.9 ns of each period | 1773 iterations a fast clock and 1805 a slow clock; three of those runs stopped by hand after about 10 minutes, none having stopped; in the whole set of dc runs the fast corner at 0 FS stopped at 2.65 us, exactly on a rising clock edge, where the pattern, repeating from 0, put a breakpoint of its own beside the clock source's |
+| the same, the pattern repeating from 3.0 ns | see 'The step window' below |
+
+At the stop of the first row every logic input (Q1CLK, PD, STE, STO, E1 to E7, O1 to O7) and every
+logic output stood at a rail. The last accepted step was 0.34 ns long and had brought STO from 2 mV
+to 60 mV; the next step, into the STO edge, fell to the minimum. Masking STO inside the logic
+changed nothing up to that point, so what stops is not the logic's answer to STO but the bridge
+taking STO's edge in a step that starts long before it; with STO kept from the logic the runs went
+through. The stops at 3.9 and 4.0 ns came where the quant2 decisions follow Q2CLK, at looser
+tolerances whose steps were longer there.
+
+xtrtol 10 also changes what the circuit does. At the fast corner, quant2's comparators sat with both
+latch nodes at 0.74 V from Q2CLK until STO in most clocks and decided only when the STO edge shortened
+the steps; at xtrtol 1 the same corner showed none in clocks 8 to 12. Gear's method with steps much longer
+than a latch's regeneration time damps the regeneration, so a larger xtrtol is not a lever for this
+circuit even where it runs through.
+
+## The step window
+
+The 0.4 ns limit fills the quiet part of each period with points. In its place, a piecewise-linear source
+driving only its own resistor put a breakpoint every 0.3 ns from 3.0 to 9.9 ns of each period, so
+that the steps stayed short from before Q2CLK to after STO (7.6 to 8.8 ns at the three corners)
+and took a fiftieth of the period elsewhere. It costs what the limit costs at the fast speed and
+half at the slow speed (design notes, 'Whole-modulator simulation cost'). The twelve dc runs and the
+three wake runs were started with it, its pattern repeating from 3.0 ns, and ten dc runs ended
+before the rest were stopped by hand. None stopped near STO, but three of the ten stopped exactly
+on a rising clock edge, after steps of a whole fiftieth of the period: the fast corner at 0 FS at
+7.75 us, and the slow-speed runs at tt and at the slow corner at 12.0 and 9.6 us. With the pattern
+repeating from 0, so that it also put a breakpoint on each clock edge, the fast corner at 0 FS
+had stopped at 2.65 us, on an edge too. So a long step into any switching instant that feeds the
+bridge can stop a run, and the window only moved the stops to the edges that it left out. The
+dc figures of the runs that finished moved by up to two codes' worth against the limit: 1.79,
+0.89 and 1.34 mV at the slow corner (-0.5, 0 and +0.5 FS), and 0.45, 0 and 0.45 mV at tt. The
+window is not kept.
 
 ## Fix
 
@@ -71,5 +123,6 @@ The whole-modulator testbenches limit the time step to 0.4 ns, the d_cosim delay
 and the top level says that the two go together. The price is in the quiet part of each period:
 see the cost table of the README, from `make cost`. At the fast speed the limit adds about 7% of
 Newton iterations; at the slow speed, whose period is 400 ns, it more than doubles the cost of a
-clock. A limit only around STO would cost less at the slow speed, but ngspice has no step limit
-that changes within a run, and breakpoints placed for it reset the integration order each time.
+clock. ngspice has no step limit that changes within a run (an `option` between a pause and a
+resume leaves the limit as it was), and breakpoints placed for it reset the integration order
+each time and, as above, leave the edges outside them.
