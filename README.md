@@ -33,7 +33,8 @@ SystemVerilog in rtl/ and acts in ngspice through d_cosim and Icarus Verilog.
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit a6be87f
-(3193 s of wall time on 8 cores, 297.2 core-minutes as .ci/run printed them), which runs `signoff run
+(3193 s of wall time on 8 cores, 297.2 core-minutes as .ci/run printed them), repeated with the
+same circuits and testbenches on commit 71832a3 (3871 s, 372.0 core-minutes), which runs `signoff run
 signoff/quotameter.toml` on schematics: transistors with junction areas and estimated wire loads,
 no extraction. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V,
 105 C). Rows not met or not built are listed, with their reasons, in signoff/pending. "stopped"
