@@ -135,7 +135,7 @@ its 4 s budget. The three dc runs at the slow speed take about 35 minutes each.
 
 ## Tolerances under the step limit, and the step window
 
-With the stops at STO understood as the bridge taking STO's edge in a long step (design notes,
+With the stops at STO traced to the bridge taking STO's edge in a long step (design notes,
 'Solver stops at STO'), the solver levers were tried again. These are per clock of the cost
 testbench at tt and the fast speed, with the 0.4 ns limit, a d_cosim delay of 0.45 ns and bridge
 input delays of 0.05 ns, on a machine shared with up to nine other runs:
@@ -158,8 +158,8 @@ With the top level's own bridge delays (0.4 and 0.1 ns) the 0.4 ns limit was the
 breakpoints every 0.3 ns from 3.0 to 9.9 ns of each period, where Q2CLK, the quant2 decisions and
 STO fall. The fast speed cost the same (1773 iterations a clock); the slow speed fell from 3512 to
 1805 iterations a clock, since its 390 quiet nanoseconds no longer filled with points. A window
-over the whole of the active part of the period, 0 to 20 ns after each clock edge (tried with the
+over the whole of the active part of the period, breakpoints every 0.4 ns from 0 to 20 ns after each clock edge (tried with the
 0.45 and 0.05 ns bridge delays), cost 2334 iterations a fast clock, because each breakpoint cuts
 the next step to a tenth and resets the integration order. The short window let three of the
-twelve dc runs stop on a clock edge (design notes, 'Solver stops at STO'), so the 0.4 ns limit
+ten dc runs that ended stop on a clock edge (design notes, 'Solver stops at STO'), so the 0.4 ns limit
 stays, and the cost is as in the README's table.

@@ -82,7 +82,7 @@ per clock, on a machine shared with up to nine other runs.
 | no limit, that d_buffer driving a dac_bridge | the dc run at the slow corner, +0.5 FS, stopped at 1.2579 us |
 | no limit, a dac_bridge with 0.3 ns ramps on DCLK, DPD, DSTE and DSTO | stopped at 0.357878 us |
 | no limit, breakpoints every 0.3 ns from 6.0 to 9.9 ns of each period | 1740 iterations a fast clock and 1781 a slow clock; four runs that had stopped under other settings (dc at tt and at the slow corner, +0.5 FS, dc at tt and the slow speed, wake at tt) were stopped by hand after 10 to 20 minutes, none having stopped |
-| no limit, breakpoints every 0.3 ns from 3.0 to 9.9 ns of each period | 1773 iterations a fast clock and 1805 a slow clock; three of those runs stopped by hand after about 10 minutes, none having stopped; in the whole set of dc runs the fast corner at 0 FS stopped at 2.65 us, exactly on a rising clock edge, where the pattern, repeating from 0, put a breakpoint of its own beside the clock source's |
+| no limit, breakpoints every 0.3 ns from 3.0 to 9.9 ns of each period | 1773 iterations a fast clock and 1805 a slow clock; three of those runs stopped by hand after about 10 minutes, none having stopped; in a first start of the whole set of dc runs, stopped by hand after about 15 minutes, the fast corner at 0 FS had stopped at 2.65 us, exactly on a rising clock edge, where the pattern, repeating from 0, put a breakpoint of its own beside the clock source's |
 | the same, the pattern repeating from 3.0 ns | see 'The step window' below |
 
 At the stop of the first row every logic input (Q1CLK, PD, STE, STO, E1 to E7, O1 to O7) and every
