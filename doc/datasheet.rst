@@ -95,11 +95,12 @@ Performance
 The measured figures, each with the run that made it, are in the Results section of the README.
 At the typical corner the modulator draws about 1.07 mW at the fast speed and 0.31 mW at the slow
 speed (dc testbench, schematic, the run named in the README's Results). The in-band sampled noise
-is estimated at 48.6 µV rms at 105 C from .noise runs, and the power-down current is about 3.68 µA
-at the fast corner, of which 1.8 µA is an estimate of the logic leakage. The 1024-code record of a
--3 dBFS tone near 625 kHz at the typical corner (schematic, the same run) reads an SNDR of 64.88 dB,
-short of the 66 dB of the specification; its spectrum is below, and the causes found so far are in
-the design notes, 'Loop read from its record'.
+is estimated at 48.6 µV rms at 105 C from .noise runs. The power-down current misses the
+specification's 5 µA at the fast corner. The analog part draws 1.88 µA, and the logic's supply stays
+on in power-down, so its cells, simulated as the kit's standard cells, leak more than the rest of
+that budget. The 1024-code record of a -3 dBFS tone near 625 kHz at the typical corner (schematic,
+the same run) reads an SNDR of 64.88 dB, short of the 66 dB of the specification; its spectrum is
+below, and the causes found so far are in the design notes, 'Loop read from its record'.
 
 .. image:: sine_spectrum.png
    :alt: Spectrum of the 1024-code sine record at the typical corner, schematic

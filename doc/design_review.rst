@@ -268,3 +268,9 @@ yet covered at every corner.
        runs that start before it. A cheaper window was not found (design notes, 'Solver stops'),
        so the record runs by ``make sine-record`` outside CI until the cost per clock falls.
      - CI's wall time in the README; the sine_tt and simulation_cost rows of signoff/pending
+   * - 35
+     - Simulated as the kit's standard cells, the logic leaks more than the pd testbench's 1.8 uA
+       estimate, so powerdown_current misses 5 uA at the fast corner.
+     - serious
+     - open: the logic's supply header is not built.
+     - pd_logic_netlist, pd_logic_header in signoff/pending

@@ -55,7 +55,7 @@ around every clock and PD edge (design notes, 'Solver stops').
 | wake, codes 80-207 against 208-335 after the second release (mV) | 3 | 0.89 | 0.00 | 0.89 |
 | wake_settled, codes 208-335 against the input (mV) | 3 | 0.00 | 1.79 | 0.00 |
 | sine_tt, 1024 codes, -3 dBFS near 625 kHz (dB), outside CI | 66 | 64.88 (missed; sign-off run on 11a7518) | | |
-| powerdown_current (uA), analog plus a 1.8 uA logic estimate | 5 | | | 3.68 (1.88 + 1.8) |
+| powerdown_current (uA), analog plus the logic | 5 | | | missed: analog 1.88, and the logic, simulated as the kit's cells, leaks more than the 1.8 estimate and takes the total over 5 |
 | sampled_noise, .noise estimate (uV rms in band) | 60 | | | 48.6 |
 | ota1_phase_margin / cm (deg) | 60 / 45 | 100.2 / 90.1 | 103.8 / 95.2 | 89.2 / 86.4 |
 | ota2_phase_margin / cm (deg) | 45 / 45 | 93.9 / 62.9 | 106.9 / 69.5 | 88.3 / 65.8 |
@@ -66,16 +66,17 @@ around every clock and PD edge (design notes, 'Solver stops').
 | logic through d_cosim, wrong unit controls and codes (count) | 0 | 0 | 0 | 0 |
 | model rows, flow rows | | not built yet | | |
 
-The sine record's spectrum (schematic, tt, rectangular window for the SNDR, Hann window for the
-plot) is below. Its in-band floor rises at low frequencies, and the loop's record shows int2 adding
-an offset every clock and the quantisers' thresholds off their nominal spacing (design notes,
-'Loop read from its record'); these are still to be mended. The V1 and V2 swings of the record are 0.17 and
-0.30 V a side.
+The sine record's spectrum (schematic, tt, Hann window for the SNDR and for the plot) is below.
+Its in-band floor rises at low frequencies, and the loop's record shows int2 adding an offset every
+clock and the quantisers' thresholds off their nominal spacing (design notes, 'Loop read from its
+record'); these are still to be mended. The V1 and V2 swings of the record are 0.17 and 0.30 V a
+side.
 
 ![Spectrum of the 1024-code sine record at tt, schematic](doc/sine_spectrum.png)
 
 At the slow corner dc_fast at -0.5 FS and dc_slow miss by a gain error of about 1.1% and 2.2% that
-tt and fast do not show, and the step control alone moves these means by a code. The dc runs also
+tt and fast do not show, and at the fast speed the loop there falls far short of 66 dB SNDR for a
+-3 dBFS tone near 625 kHz, and the step control alone moves these means by a code. The dc runs also
 print the peak swing of each integrator output from VCM, per side. Before the second release of
 the wake testbench both integrator outputs sit within 0.2 mV of VSS. The pd testbench also prints
 the current at its operating point with PD high (op_current_ua, 1.83 uA at the fast corner), where
